@@ -84,7 +84,7 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(vin) v(cmp) v(xslice.vcomp) v(xslice.xramp_hold.b) i(vslice) i(vddl)
+save v(vin) v(cmp) v(xslice.vcomp) v(xslice.b) i(vslice) i(vddl)
 
 * Every vector is made here, in the constant plot, so that later runs update it
 let delay = 3n
@@ -286,12 +286,12 @@ let tx = first
 let count = length(time) - mean(time ge tx)*length(time)
 let k = floor(count + 0.5)
 let vcomp_first = v(xslice.vcomp)[k]
-let b_first = v(xslice.xramp_hold.b)[k]
+let b_first = v(xslice.b)[k]
 let tx = second
 let count = length(time) - mean(time ge tx)*length(time)
 let k = floor(count + 0.5)
 let vcomp_second = v(xslice.vcomp)[k]
-let b_second = v(xslice.xramp_hold.b)[k]
+let b_second = v(xslice.b)[k]
 let gamma = (vcomp_second - vcomp_first)/(b_second - b_first)
 let gain_error = 32*(gamma/(31/32) - 1)
 

@@ -126,15 +126,15 @@ xcolumn4 vin4 ramp vref ibias fbsw4 ms_h ms_hb mr_h mr_hb az_h az_hb sadc1_h sad
 * from every node (rshunt) converged only at 10 to 30 Gohm with mismatch at ff_hot, and 10 Gohm
 * moved the level held at level 0 by 1.1 mV before it was read, so no leak is added here.
 .ic v(xcolumn0.xslice.p)=1.47 v(xcolumn0.xslice.gi)=0.8 v(xcolumn0.xslice.gr)=0.8
-+ v(xcolumn0.xslice.vcomp)=1.5 v(xcolumn0.xslice.xramp_hold.b)=1.47
++ v(xcolumn0.xslice.vcomp)=1.5 v(xcolumn0.xslice.b)=1.47
 .ic v(xcolumn1.xslice.p)=1.47 v(xcolumn1.xslice.gi)=0.8 v(xcolumn1.xslice.gr)=0.8
-+ v(xcolumn1.xslice.vcomp)=1.5 v(xcolumn1.xslice.xramp_hold.b)=1.47
++ v(xcolumn1.xslice.vcomp)=1.5 v(xcolumn1.xslice.b)=1.47
 .ic v(xcolumn2.xslice.p)=1.47 v(xcolumn2.xslice.gi)=0.8 v(xcolumn2.xslice.gr)=0.8
-+ v(xcolumn2.xslice.vcomp)=1.5 v(xcolumn2.xslice.xramp_hold.b)=1.47
++ v(xcolumn2.xslice.vcomp)=1.5 v(xcolumn2.xslice.b)=1.47
 .ic v(xcolumn3.xslice.p)=1.47 v(xcolumn3.xslice.gi)=0.8 v(xcolumn3.xslice.gr)=0.8
-+ v(xcolumn3.xslice.vcomp)=1.5 v(xcolumn3.xslice.xramp_hold.b)=1.47
++ v(xcolumn3.xslice.vcomp)=1.5 v(xcolumn3.xslice.b)=1.47
 .ic v(xcolumn4.xslice.p)=1.47 v(xcolumn4.xslice.gi)=0.8 v(xcolumn4.xslice.gr)=0.8
-+ v(xcolumn4.xslice.vcomp)=1.5 v(xcolumn4.xslice.xramp_hold.b)=1.47
++ v(xcolumn4.xslice.vcomp)=1.5 v(xcolumn4.xslice.b)=1.47
 
 .save v(az) v(xcolumn0.xslice.vcomp) v(xcolumn1.xslice.vcomp) v(xcolumn2.xslice.vcomp)
 .save v(xcolumn3.xslice.vcomp) v(xcolumn4.xslice.vcomp)

@@ -59,7 +59,7 @@ cothers_ramp ramp_ramp vref_ramp 5p
 xslice_ramp vin ramp_ramp vref_ramp nbias_ramp ms ms_b mr mr_b az az_b fbsw fbsw_b sadc1 sadc1_b
 + sadc2 sadc2_b cmp_ramp vdda vddl 0 slice
 ccmp_ramp cmp_ramp 0 5f
-lboot_ramp boot xslice_ramp.xramp_hold.gate 1meg
+lboot_ramp boot xslice_ramp.fbsw_gate 1meg
 lgi_ramp gates xslice_ramp.gi 1meg
 lgr_ramp gates xslice_ramp.gr 1meg
 
@@ -83,7 +83,7 @@ cothers_vref ramp_vref vref_vref 5p
 xslice_vref vin ramp_vref vref_vref nbias_vref ms ms_b mr mr_b az az_b fbsw fbsw_b sadc1 sadc1_b
 + sadc2 sadc2_b cmp_vref vdda vddl 0 slice
 ccmp_vref cmp_vref 0 5f
-lboot_vref boot xslice_vref.xramp_hold.gate 1meg
+lboot_vref boot xslice_vref.fbsw_gate 1meg
 lgi_vref gates xslice_vref.gi 1meg
 lgr_vref gates xslice_vref.gr 1meg
 

@@ -15,7 +15,7 @@ xbias_replica nbias_replica 0 bias
 
 * Replica held in auto-zero, only to give the gate levels
 * its gates sit on CS-sized capacitors, open at DC
-xreplica gi_replica gr_replica vdda 0 nbias_replica cmp_replica vdda vddl 0 comparator
+xreplica gi_replica gr_replica vdda 0 nbias_replica out1_replica out2_replica cmp_replica vdda vddl 0 comparator
 cgi_replica gi_replica 0 1p
 cgr_replica gr_replica 0 1p
 ccmp_replica cmp_replica 0 10f
@@ -24,7 +24,7 @@ ccmp_replica cmp_replica 0 10f
 * a fully-on switch reads negative thermal noise in this kit, and the dummies carry no signal
 vgi gi 0 dc 0.8 ac 1
 vgr gr 0 dc 0.8
-xcomparator gi gr 0 0 nbias cmp vdda vddl 0 comparator
+xcomparator gi gr 0 0 nbias out1 out2 cmp vdda vddl 0 comparator
 ccmp cmp 0 10f
 
 * kT/C of one sampling capacitor, five cmim units charged through a poly resistor
@@ -68,7 +68,7 @@ while iteration < 30
   let middle = (lower + upper)/2
   alter vgr dc = middle
   op
-  if v(xcomparator.out2) gt vlogic/2
+  if v(out2) gt vlogic/2
     let lower = middle
   else
     let upper = middle
@@ -82,7 +82,7 @@ alter vgr dc = middle
 * the weight 2(1 - cos 2 pi f T) is the auto-zero's double sampling with T from the sampling instant
 * to the last fine decision, so white noise counts twice and flicker noise is mostly removed;
 * above 10/T it is replaced by its mean, 2, because the grid cannot follow the cosine there
-noise v(xcomparator.out2) vgi dec 200 1 10G
+noise v(out2) vgi dec 200 1 10G
 setplot previous
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 let weight = (frequency lt fc)*2*(1 - cos(2*pi*frequency*tcds)) + (frequency ge fc)*2

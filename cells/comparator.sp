@@ -1,5 +1,5 @@
 * Auto-zeroed two-stage comparator of the column slice
-.subckt comparator gi gr az az_b nbias cmp vdda vddl vss
+.subckt comparator gi gr az az_b nbias out1 out2 cmp vdda vddl vss
 
 * PMOS bias
 * 5 uA, the nbias density of 2.5 uA per um

@@ -1,9 +1,9 @@
 * Ramp-hold network of the column slice
-.subckt ramp_hold ramp vcomp gr vref fbsw fbsw_b sadc1 sadc1_b sadc2 sadc2_b vdda vss
+.subckt ramp_hold ramp vcomp gr b fbsw_gate vref fbsw fbsw_b sadc1 sadc1_b sadc2 sadc2_b vdda vss
 
 * Feedback switch FBSW
 * about 430 ohm with its bootstrapped gate, under 1 ns with SADC1 and CH
-xmf ramp gate vcomp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmf ramp fbsw_gate vcomp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Charge compensation on vcomp
 * The dummy turns off after FBSW, so its whole channel charge lands on vcomp. That charge falls
@@ -23,20 +23,20 @@ xml2p late late_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=
 * Bootstrap of FBSW
 * one cmim unit, a boost of about 0.78 of VDDA with this gate load
 xcb top bottom cap_cmim w=11.49u l=11.49u
-* weak and long on purpose: while gate falls, xmb3 still ties bottom to the bus, and a strong
+* weak and long on purpose: while the gate falls, xmb3 still ties bottom to the bus, and a strong
 * pull-down here would dip the bus by tens of mV just as FBSW opens
 xmb1 bottom fbsw_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * recharges top to vdda within a cycle
-xmb2 vdda gate top top sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2 vdda fbsw_gate top top sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * brings bottom to the bus within a few ns of the switch closing
-xmb3 bottom gate ramp vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* passes top to gate in well under a ns
-xmb4 gate pass top top sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb3 bottom fbsw_gate ramp vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* passes top to the gate in well under a ns
+xmb4 fbsw_gate pass top top sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pass only drives the gate of xmb4, so minimum size
 xmb5 pass fbsw bottom vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb6 pass gate top top sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb6 pass fbsw_gate top top sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong, FBSW is off 0.2 ns after fbsw_b rises; the cascode keeps xmb8 within ratings
-xmb7 gate vdda stack vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmb7 fbsw_gate vdda stack vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmb8 stack fbsw_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Hold capacitor CH, top plate on vcomp
