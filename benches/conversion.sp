@@ -4,9 +4,12 @@ Column ADC: back-to-back conversions, mid-scale then three across a coarse bound
 .include benches/pixel.sp
 .include benches/sequencer_cosim.inc
 
-* Inputs in LSB: the first conversion is mid-scale and gives the column offset, the other
-* three straddle the boundary between D1 = 11 and 12, twelve coarse steps from the bottom.
-.param x0=527.5 x1=383.5 x2=384.5 x3=385.5
+* Inputs in LSB: the first conversion is mid-scale and gives the column offset, the other three
+* straddle the boundary between D1 = boundary - 1 and boundary, spread LSB apart. The default is
+* the top boundary (D1 = 30 and 31), where the decision is forced at edge 56 and the bus then
+* rises by 1 V.
+.param boundary=31 spread=12
+.param x0=527.5 x1={32*boundary - spread + 0.5} x2={32*boundary + 0.5} x3={32*boundary + spread + 0.5}
 .param period=20n conversion={128*period}
 * reset is released so that cycle 0 of the first conversion starts at the edge at t0
 .param t0=70n
@@ -77,12 +80,14 @@ egate gate 0 replica_gate 0 1
 xpixel gate vin pixel_supply 0 pixel
 .ic v(replica_gate)=2.5
 
-* Floating nodes (GI, GR, VCOMP, B and the bootstrap plates) have no DC path while the
-* sequencer's outputs are still low at time zero, so the operating point needs a leak.
-* At 85 C the junction leakage needs 100 Gohm (1 Tohm fails there). It moves a held 1 pF node
-* by at most 15 uV per microsecond, 0.015 LSB.
-.option rshunt=1e11
+* Floating nodes
+* At time zero the sequencer's outputs are still low, so every switch of the slice is open and
+* P, GI, GR, VCOMP and B have no DC path. The operating point holds them through .ic (without uic,
+* so only the operating point sees them), and the first cycle of the conversion sets them.
+.ic v(xadc.xslice.p)=1.47 v(xadc.xslice.gi)=0.8 v(xadc.xslice.gr)=0.8
++ v(xadc.xslice.vcomp)=1.5 v(xadc.xslice.b)=1.47
 
+.save v(xadc.xslice.gi) v(xadc.xslice.gr) v(fbsw)
 .save v(vin) v(az) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .save v(code7) v(code8) v(code9) v(vdda) v(vddl) v(vrt) v(vrb) v(bias_supply)
 .save i(vdda) i(vddl) i(vvrt) i(vvrb) i(vbias_supply)
@@ -90,8 +95,7 @@ xpixel gate vin pixel_supply 0 pixel
 .control
 set xtrtol=7
 * A looser charge tolerance takes 40 % of the time points away. It left every code and every
-* sampled input of this bench unchanged at tt. It moves held levels by up to 0.04 LSB; the hold
-* bench uses it too, for convergence.
+* sampled input of this bench unchanged at tt.
 option chgtol=1e-13
 let lsb = 1/1024
 let stop = t0 + 4*conversion + 3*period
@@ -106,14 +110,18 @@ if abs(az_offset) > 2n
   quit 1
 end
 
-* sampled inputs and codes; the bits are read at the first time point after the ready time
-shell rm -f conversion.txt
+* Per conversion: the sampled input, the code, the edge that opened FBSW, and the comparator's
+* input difference V(GR) - V(GI) at AZ opening and at every fine sampling edge. The clock's rising
+* edge n of conversion k crosses half the logic rail at t0 + k*conversion + n*period + 0.1 ns,
+* which is before the tap code of that edge reaches the bus.
+shell rm -f conversion.txt conversion_edges.txt
 let index = 0
 while index < 4
-  let sampled = t0 + index*conversion + 15.5*period
-  meas tran vin_sampled_$&index find v(vin) at=$&sampled
-  let x = (vin_sampled_$&index - 1)/lsb
-  let ready = t0 + (index + 1)*conversion + 0.5*period
+  let start = t0 + index*conversion
+  let sampled = start + 15.5*period
+  meas tran vin_sampled find v(vin) at=$&sampled
+  let x = (vin_sampled - 1)/lsb
+  let ready = start + conversion + 0.5*period
   let before = time lt $&ready
   let points = length(before)
   let at_ready = mean(before)
@@ -130,9 +138,34 @@ while index < 4
     end
     let bit = bit + 1
   end
+
+  let window_open = start + 24.5*period
+  let window_close = start + 57*period
+  let fbsw_open = -1
+  meas tran fbsw_open when v(fbsw)=$&vhalf fall=1 from=$&window_open to=$&window_close
+  if fbsw_open < 0
+    echo "error: FBSW never opened in conversion $&index"
+    quit 1
+  end
+  let fbsw_edge = floor((fbsw_open - start)/period + 0.25)
+
+  let tz = start + 15.5*period
+  meas tran gi_zero find v(xadc.xslice.gi) at=$&tz
+  meas tran gr_zero find v(xadc.xslice.gr) at=$&tz
+  let edge = 64
+  while edge le 128
+    let te = start + edge*period + 0.1n
+    meas tran gi_edge find v(xadc.xslice.gi) at=$&te
+    meas tran gr_edge find v(xadc.xslice.gr) at=$&te
+    let difference = gr_edge - gi_edge - (gr_zero - gi_zero)
+    echo $&index $&edge $&difference >> conversion_edges.txt
+    let edge = edge + 1
+  end
+
   echo "x_$&index = $&x"
   echo "code_$&index = $&code"
-  echo $&x $&code >> conversion.txt
+  echo "fbsw_edge_$&index = $&fbsw_edge"
+  echo $&x $&code $&fbsw_edge >> conversion.txt
   let index = index + 1
 end
 

@@ -1,30 +1,93 @@
+import math
 import subprocess
 import sys
 
 import pytest
 
-from measure.boundary import boundary_errors_lsb, ideal_code
+from measure.boundary import (boundary_errors_lsb, crossing_edge, fractional_input, ideal_code,
+                              read_conversions)
 from measure.readings import MeasureError
 
+STEP_VOLTS = 0.9e-3
 
-def test_ideal_converter_at_mid_code():
-    rows = [(527.5, 527), (383.5, 383), (384.5, 384), (385.5, 385)]
-    assert boundary_errors_lsb(rows) == pytest.approx([0, 0, 0])
+
+def conversion(x, threshold=0.0, coarse_shift=0, sync_shift=0, slope=STEP_VOLTS):
+    """One conversion of a converter whose comparator trips THRESHOLD LSB late.
+
+    COARSE_SHIFT moves the coarse decision by whole steps inside the redundancy, SYNC_SHIFT moves
+    the edge at which the fine trip is taken.
+    """
+    d1 = min(max(math.floor((x - threshold) / 32), 0), 31) + coarse_shift
+    y = x - threshold - 32 * d1 + 16
+    d2 = math.floor(y) + sync_shift
+    code = 32 * d1 + d2 - 16
+    differences = {}
+    for edge in range(64, 129):
+        level = max(edge - 65, 0)
+        differences[edge] = (y - 1 - level) * slope
+    return (x, code, 25 + d1, differences)
+
+
+def test_ideal_converter_resolves_its_input():
+    for x in (527.5, 383.46, 992.44, 31.5, 32.5, 1004.5):
+        resolved, _, _ = fractional_input(*conversion(x))
+        assert resolved == pytest.approx(x, abs=1e-9)
+
+
+def test_counts_of_a_known_conversion():
+    resolved, d1, d2 = fractional_input(*conversion(527.5))
+    assert (d1, d2) == (16, 31)
+    assert resolved == pytest.approx(527.5)
 
 
 def test_column_offset_is_removed():
-    rows = [(527.5, 529), (383.5, 385), (384.5, 387), (385.5, 387)]
-    assert boundary_errors_lsb(rows) == pytest.approx([0, 1, 0])
+    rows = [conversion(x, threshold=2.7) for x in (527.5, 980.5, 992.5, 1004.5)]
+    assert boundary_errors_lsb(rows) == pytest.approx([0, 0, 0], abs=1e-9)
 
 
-def test_sign_of_a_low_code():
-    rows = [(527.5, 527), (383.5, 381)]
-    assert boundary_errors_lsb(rows) == pytest.approx([-2])
+def test_coarse_decision_inside_the_redundancy_costs_nothing():
+    rows = [conversion(527.5), conversion(992.5, coarse_shift=-1), conversion(984.7, coarse_shift=1)]
+    assert boundary_errors_lsb(rows) == pytest.approx([0, 0], abs=1e-9)
 
 
-def test_fractional_inputs():
-    rows = [(527.2, 527), (384.9, 384)]
-    assert boundary_errors_lsb(rows) == pytest.approx([-0.4 - 0.3])
+def test_trip_taken_one_edge_early_reads_one_lsb_low():
+    rows = [conversion(527.5), conversion(992.44, sync_shift=-1)]
+    assert boundary_errors_lsb(rows) == pytest.approx([-1], abs=1e-9)
+
+
+def test_trip_taken_one_edge_late_reads_one_lsb_high():
+    rows = [conversion(527.5), conversion(383.46, sync_shift=1)]
+    assert boundary_errors_lsb(rows) == pytest.approx([1], abs=1e-9)
+
+
+def test_planted_fractional_error():
+    judged = conversion(992.44, threshold=0.3)
+    judged = (992.44, *judged[1:])
+    rows = [conversion(527.5), judged]
+    assert boundary_errors_lsb(rows) == pytest.approx([-0.3], abs=1e-9)
+
+
+def test_slope_of_the_difference_does_not_matter():
+    rows = [conversion(527.5, slope=0.45e-3), conversion(992.5, slope=1.8e-3)]
+    assert boundary_errors_lsb(rows) == pytest.approx([0], abs=1e-9)
+
+
+def test_crossing_between_edges():
+    differences = {edge: 3.25 - (edge - 65) for edge in range(64, 129)}
+    crossing, first = crossing_edge(differences)
+    assert crossing == pytest.approx(68.25)
+    assert first == 69
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_worst_is_kept_in_either_order(order):
+    low = conversion(980.5, sync_shift=-1)
+    high = conversion(1004.5, threshold=0.4)
+    high = (1004.5, *high[1:])
+    judged = [low, high] if order == "low first" else [high, low]
+    errors = boundary_errors_lsb([conversion(527.5)] + judged)
+    assert max(errors, key=abs) == pytest.approx(-1)
+    assert sorted(errors) == pytest.approx([-1, -0.4])
 
 
 def test_ideal_code_clamps():
@@ -35,41 +98,108 @@ def test_ideal_code_clamps():
     assert ideal_code(1030) == 1023
 
 
-@pytest.mark.parametrize("rows", [[(527.5, 527)], [(527.5, 527.5), (1, 1)], [(527.5, 1024), (1, 1)], [(527.5, -1), (1, 1)]])
-def test_bad_rows_fail(rows):
+def test_difference_that_never_changes_sign_fails():
+    x, code, edge, differences = conversion(527.5)
+    flat = {key: 1e-3 for key in differences}
+    with pytest.raises(MeasureError, match="never changes sign"):
+        fractional_input(x, code, edge, flat)
+
+
+def test_swapped_sign_fails():
+    x, code, edge, differences = conversion(527.5)
     with pytest.raises(MeasureError):
-        boundary_errors_lsb(rows)
+        fractional_input(x, code, edge, {key: -value for key, value in differences.items()})
 
 
-def run_script(tmp_path, text):
-    (tmp_path / "conversion.txt").write_text(text)
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
-    return subprocess.run([sys.executable, "measure/boundary.py"], capture_output=True, text=True, env=env)
+def test_missing_edge_fails():
+    x, code, edge, differences = conversion(527.5)
+    del differences[90]
+    with pytest.raises(MeasureError, match="no input difference"):
+        fractional_input(x, code, edge, differences)
 
 
-@pytest.mark.parametrize("worst,order", [(-2, "low first"), (-2, "high first")])
-def test_script_picks_the_worst_in_either_order(tmp_path, worst, order):
-    judged = ["383.5 382", "384.5 386"] if order == "low first" else ["384.5 386", "383.5 382"]
-    result = run_script(tmp_path, "\n".join(["527.5 528"] + judged) + "\n")
+@pytest.mark.parametrize("fbsw_edge", [24, 57, 30.5])
+def test_fbsw_outside_the_coarse_window_fails(fbsw_edge):
+    x, code, _, differences = conversion(527.5)
+    with pytest.raises(MeasureError, match="FBSW"):
+        fractional_input(x, code, fbsw_edge, differences)
+
+
+def test_clamped_code_fails():
+    x, _, edge, differences = conversion(527.5)
+    with pytest.raises(MeasureError, match="D2"):
+        fractional_input(x, 1023, edge, differences)
+
+
+def test_one_conversion_is_not_enough():
+    with pytest.raises(MeasureError):
+        boundary_errors_lsb([conversion(527.5)])
+
+
+def write_run(folder, conversions, edges_text=None):
+    (folder / "conversion.txt").write_text("".join(f"{x} {code} {edge}\n" for x, code, edge, _ in conversions))
+    if edges_text is None:
+        edges_text = "".join(f"{index} {edge} {value:.9e}\n"
+                             for index, (_, _, _, differences) in enumerate(conversions)
+                             for edge, value in sorted(differences.items()))
+    (folder / "conversion_edges.txt").write_text(edges_text)
+
+
+def run_script(folder, *arguments, env_dir=True):
+    env = {"PATH": "/usr/bin:/bin"}
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "measure/boundary.py", *arguments], capture_output=True, text=True, env=env)
+
+
+def test_read_back_what_was_written(tmp_path):
+    rows = [conversion(527.5), conversion(992.5)]
+    write_run(tmp_path, rows)
+    read = read_conversions(str(tmp_path))
+    assert [row[:3] for row in read] == [row[:3] for row in rows]
+    assert read[1][3][100] == pytest.approx(rows[1][3][100])
+
+
+def test_script_prints_the_figures(tmp_path):
+    write_run(tmp_path, [conversion(527.5, threshold=1.2), conversion(980.5, threshold=1.2, sync_shift=-1),
+                         conversion(992.5, threshold=1.2), conversion(1004.5, threshold=1.2)])
+    result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["boundary_error_lsb"]) == pytest.approx(2.0)
-    assert float(figures["boundary_signed_error_lsb"]) == pytest.approx(worst)
-    assert figures["ideal_code_0"] == "527"
-
-
-@pytest.mark.parametrize("text", ["", "527.5 527\n", "527.5 527\n383.5\n", "527.5 527\nfoo bar\n"])
-def test_script_fails_on_bad_input(tmp_path, text):
-    result = run_script(tmp_path, text)
-    assert result.returncode != 0
+    assert float(figures["boundary_error_lsb"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["boundary_signed_error_lsb"]) == pytest.approx(-1.0, abs=1e-3)
+    assert figures["ideal_code_2"] == "992"
+    assert float(figures["resolved_x_3"]) == pytest.approx(1004.5 - 1.2, abs=1e-3)
 
 
 def test_table_lists_every_conversion(tmp_path):
-    (tmp_path / "conversion.txt").write_text("527.46 528\n383.46 384\n")
-    result = subprocess.run([sys.executable, "measure/boundary.py", "--table", str(tmp_path / "conversion.txt")],
-                            capture_output=True, text=True)
+    write_run(tmp_path, [conversion(527.5), conversion(383.46)])
+    result = run_script(tmp_path, "--table", str(tmp_path), env_dir=False)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == 3
-    assert lines[1].split() == ["0", "527.46", "527", "528"]
-    assert lines[2].split() == ["1", "383.46", "383", "384"]
+    assert lines[1].split() == ["0", "527.50", "527", "527", "16", "31", "527.500"]
+    assert lines[2].split()[:6] == ["1", "383.46", "383", "383", "11", "47"]
+
+
+@pytest.mark.parametrize("edges_text", ["", "0 65 x\n", "0 65 1e-3 4\n", "0 65 1e-3\n0 65 1e-3\n"])
+def test_script_fails_on_garbled_edges(tmp_path, edges_text):
+    write_run(tmp_path, [conversion(527.5), conversion(992.5)], edges_text=edges_text)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_script_fails_on_a_missing_file(tmp_path):
+    write_run(tmp_path, [conversion(527.5), conversion(992.5)])
+    (tmp_path / "conversion_edges.txt").unlink()
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_script_fails_without_a_folder(tmp_path):
+    assert run_script(tmp_path, env_dir=False).returncode != 0
+
+
+def test_script_fails_on_a_lone_conversion(tmp_path):
+    write_run(tmp_path, [conversion(527.5)])
+    assert run_script(tmp_path).returncode != 0

@@ -30,20 +30,39 @@ that point, and the hold bench uses it too.
 
 ## Numerical resolution of the hold bench
 
-The held levels move by a few tenths of a millivolt with the simulator's settings, which is of
-the order of the 0.5 LSB row. Runs of the hold bench at tt without mismatch, on the circuit of
-commit 0b9be3c:
+The first hold bench held five levels on five columns through a whole conversion, and its held
+levels moved by a few tenths of a millivolt with the simulator's settings, which is of the order
+of the 0.5 LSB row. Runs at tt without mismatch, on the circuit of commit 0b9be3c:
 
 | Settings | Levels 0, 7, 16, 24, 31 held (V) | Spread (LSB) |
 |---|---|---|
 | 100 Gohm leak, default charge tolerance, 2 ns step limit | 1.51206 1.29364 1.01224 0.76275 0.54383 | 0.71 |
 | .ic, no leak, default charge tolerance, 2 ns step limit | 1.51264 1.29382 1.01165 0.76247 0.54383 | 1.01 |
-| .ic, no leak, 1e-13 C, 2 ns step limit (the bench now) | 1.5125 1.2938 1.0117 0.76243 0.54383 | 0.95 |
+| .ic, no leak, 1e-13 C, 2 ns step limit | 1.5125 1.2938 1.0117 0.76243 0.54383 | 0.95 |
 | .ic, no leak, default charge tolerance, 0.2 ns step limit | 1.51265 1.29411 1.01166 0.76252 0.54395 | 1.23 |
 
-The 0.2 ns step limit took about four times the CPU time, too much for 64 runs in CI. Until a run
-with tighter tolerances settles the nominal figure, the hold row's figure carries about 0.3 LSB of
-numerical uncertainty, and its open item says so.
+That bench also put the column-to-column mismatch of FBSW, its dummy and CH into a row that
+removes only a column's common offset. The bench now holds all five levels on one column, in
+five short runs of one ngspice run, so they share one mismatch draw. Each run starts from an
+operating point on the level above, steps to the level, opens FBSW on the next edge, slews to
+fine level 0 and swaps SADC1 and SADC2 as a conversion does, about 13 cycles a level. The phases
+are PWL sources at the logic rail through the real level shifters and tap delays. It uses the
+default charge tolerance and a 0.2 ns step limit, and the ideal levels are taps of the string
+between the voltages at its VRT and VRB pins, because the conversion is ratiometric and the
+string's 100 uA drops about 0.5 mV in the reference's 5 ohm at each pin.
+
+Each setting tightened tenfold on its own, at tt without mismatch (`signoff sim` of copies of
+the bench at tt, working tree on top of commit 003e9f9, schematic):
+
+| Settings | Errors at levels 0, 7, 16, 24, 31 (LSB) | Spread (LSB) | CPU (s) |
+|---|---|---|---|
+| reltol 1e-4, default charge tolerance (1e-14 C), 0.2 ns step limit (the bench) | 44.808 44.915 44.174 44.454 44.132 | 0.783 | 75 |
+| reltol 1e-5 | 44.846 44.972 44.248 44.522 44.194 | 0.778 | |
+| charge tolerance 1e-15 C | 44.831 44.963 44.242 44.515 44.187 | 0.776 | |
+| 0.02 ns step limit | 44.801 44.887 44.153 44.448 44.139 | 0.748 | |
+
+The spread moves by 0.035 LSB at most, inside the 0.1 LSB that we allow the bench. The common
+47 LSB is the fine-phase offset, which every level shares.
 
 ## One analysis per run with d_cosim
 
