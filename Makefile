@@ -4,14 +4,21 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion rtl string test tb check signoff
+.PHONY: all conversion boundaries rtl string layout test tb check signoff
 
 all: conversion
 
 # one whole conversion bench at typical, codes against the ideal ones
-conversion: rtl string
+conversion: rtl string layout
 	signoff sim signoff/adc.toml conversion --corner tt
-	$(PYTHON) measure/boundary.py --table $(CONVERSION_RUN)/conversion.txt
+	$(PYTHON) measure/boundary.py --table $(CONVERSION_RUN)
+
+# the middle boundary (D1 = 11 and 12) at tt, and the bottom one (x = 31.5, 32.5, 33.5) at ss_cold
+boundaries: rtl string layout
+	signoff sim signoff/adc.toml conversion --corner tt --at boundary=12 --at spread=1 --out build/sweeps/middle
+	$(PYTHON) measure/boundary.py --table build/sweeps/middle/spec/conversion/tt_*
+	signoff sim signoff/adc.toml conversion --corner ss_cold --at boundary=1 --at spread=1 --out build/sweeps/bottom
+	$(PYTHON) measure/boundary.py --table build/sweeps/bottom/spec/conversion/ss_cold_*
 
 # sequencer image for d_cosim
 rtl:
@@ -31,10 +38,17 @@ tb:
 	$(PYTHON) tb/run.py
 	$(PYTHON) tb/run.py synth
 
-check: rtl string test tb signoff
+check: rtl string layout test tb signoff
 
-signoff: rtl string
+signoff: rtl string layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# drawn column slice from its Magic script
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	rm -f build/layout/slice.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl < /dev/null
+	test -s build/layout/slice.gds

@@ -1,5 +1,8 @@
 Comparator input noise after auto-zero, an estimate from .noise
-* The figure is an estimate, because ngspice has no periodic noise analysis.
+* The figure is an estimate, because ngspice has no periodic noise analysis. The comparator is
+* simulated on its schematic, because the drawn slice has no node that holds the auto-zeroed
+* operating point open at DC.
+.include cells/comparator.sp
 
 .param tcds={112.5*20n}
 .csparam tcds={tcds}

@@ -1,9 +1,12 @@
 * Ramp settling through the tap path, and VREF during a coarse ramp
 .include cells/slice.sp
 
-* VCOMP and GI float in parts of the sequence, so every node gets 1 Tohm to ground for the operating point.
-* The slow corners need more than the default 100 iterations to find it.
-.option rshunt=1e12 itl1=1000
+* VCOMP floats while FBSW is open at the start, so the operating point holds the slice's floating
+* nodes through .ic (without uic, so only the operating point sees them). A 1 Tohm leak on every node
+* converged on the schematic slice but not on the extracted one. The slow corners need more than
+* the default 100 iterations.
+.option itl1=1000
+.ic v(xslice.vcomp)=1.5 v(xslice.p)=1.5 v(xslice.gi)=0.8 v(xslice.gr)=0.8 v(xslice.b)=1.46875
 
 * supplies, bias and references
 vdda vdda 0 {vdd}

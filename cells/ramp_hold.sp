@@ -40,13 +40,18 @@ xmb7 fbsw_gate vdda stack vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p p
 xmb8 stack fbsw_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Hold capacitor CH, top plate on vcomp
-* six units of 0.2 pF, 31 times C_VCOMP, so the fine gain is 31/32
+* seven units and a 6 um trim, so that the fine gain of the extracted slice is 31/32 at tt.
+* The drawn slice puts about 15 fF more on vcomp than its schematic estimate did. xch7 sits
+* beside CR in the array and is drawn the same way up, with b on the top plate.
 xch1 vcomp b cap_cmim w=11.49u l=11.49u
 xch2 vcomp b cap_cmim w=11.49u l=11.49u
 xch3 vcomp b cap_cmim w=11.49u l=11.49u
 xch4 vcomp b cap_cmim w=11.49u l=11.49u
 xch5 vcomp b cap_cmim w=11.49u l=11.49u
 xch6 vcomp b cap_cmim w=11.49u l=11.49u
+xch7 b vcomp cap_cmim w=11.49u l=11.49u
+* trim unit at the array's spare site, about 0.02 LSB of fine gain
+xch8 vcomp b cap_cmim w=6u l=6u
 
 * SADC1 and SADC2
 * b stays within 50 mV of vref, so both are plain transmission gates. SADC1 carries the CH
@@ -63,11 +68,5 @@ xcr2 gr vcomp cap_cmim w=11.49u l=11.49u
 xcr3 gr vcomp cap_cmim w=11.49u l=11.49u
 xcr4 gr vcomp cap_cmim w=11.49u l=11.49u
 xcr5 gr vcomp cap_cmim w=11.49u l=11.49u
-
-* wire estimates, with the bottom plates of CR and CH to substrate
-cw_vcomp vcomp vss 8f
-cw_b b vss 15f
-cw_late late vss 2f
-cw_late_b late_b vss 2f
 
 .ends ramp_hold

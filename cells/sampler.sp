@@ -37,7 +37,5 @@ xcs5 gi p cap_cmim w=11.49u l=11.49u
 xmr p mr vref vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrp p mr_b vref vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire estimate, with the bottom plate of CS to substrate
-cw_p p vss 8f
 
 .ends sampler

@@ -6,11 +6,5 @@ xsampler vin p gi vref ms ms_b mr mr_b vdda vss sampler
 xcomparator gi gr az az_b nbias out1 out2 cmp vdda vddl vss comparator
 xramp_hold ramp vcomp gr b fbsw_gate vref fbsw fbsw_b sadc1 sadc1_b sadc2 sadc2_b vdda vss ramp_hold
 
-* wire estimates, the runs between the capacitor array and the comparator and along the column
-cw_gi gi vss 3f
-cw_gr gr vss 3f
-cw_ramp ramp vss 10f
-cw_vref vref vss 10f
-cw_vin vin vss 10f
 
 .ends slice
