@@ -4,17 +4,18 @@ Level held on CH at five coarse levels of one column, with one mismatch draw
 
 * One column on the real ramp generator holds each level in a short run of its own. The run
 * starts from an operating point on the level above it, steps to the level at edge 3 and opens
-* FBSW at edge 4, as the SYNC register would, while the bus moves on to the next level. The bus
-* then slews to fine level 0, SADC1 opens 4 cycles later and SADC2 closes 5 cycles later, as at
-* edges 56, 60 and 61 of a conversion. VCOMP is read 2.9 cycles after SADC2 closes, with the
-* fine-phase offset of 47 LSB common to every level. The phases are PWL sources at the logic
-* rail through the real level shifters and tap delays, because d_cosim runs once per ngspice run
-* and the five levels must share the mismatch draw of one run.
+* FBSW at edge 4, as the SYNC register would, while the bus moves on to the next level. At edge 5
+* the bus jumps to level 31, so that every level sees the same slew to fine level 0 at edge 8.
+* SADC1 opens 4 cycles and SADC2 closes 5 cycles after the slew, as at edges 56, 60 and 61 of a
+* conversion, and VCOMP is read 2.9 cycles after SADC2 closes, with the fine-phase offset of
+* 47 LSB common to every level. Level 31 opens FBSW and slews at edge 4, as at edge 56. The
+* phases are PWL sources at the logic rail through the real level shifters and tap delays,
+* because d_cosim runs once per ngspice run and the five levels must share one mismatch draw.
 .param level=0 period=20n
 * the logic outputs move 0.22 ns after the clock edge, as the sequencer's do in d_cosim
 .param lag=0.22n edge_rise=0.1n
 .param last_coarse={level > 30.5 ? 1 : 0}
-.param slew_edge={4 + 1 - last_coarse}
+.param slew_edge={last_coarse > 0.5 ? 4 : 8}
 .csparam period={period}
 
 * Tap codes: bit 6 selects the fine tree, bits 5 to 0 are the Gray code of the level
@@ -62,16 +63,17 @@ rfbsw fbsw_source fbsw 1k
 rsadc1 sadc1_source sadc1 1k
 rsadc2 sadc2_source sadc2 1k
 
-* Tap bits: the level above until edge 3, the level until edge 4, then the level below, then
-* fine level 0 from the slew edge
+* Tap bits: the level above until edge 3, the level until edge 4, the level below until edge 5,
+* level 31 until edge 8, then fine level 0 (Gray 0). Level 31 is followed by fine level 0 at once.
 .subckt tap_bit out bit=0
 .param at_above={gray_bit(above, bit)} at_level={gray_bit(level, bit)}
 .param at_below={last_coarse > 0.5 ? 0 : gray_bit(below, bit)}
-* level 31 goes to fine level 0 (Gray 0) at edge 4 already, so its last point is a repeat
-.param tap_slew={(slew_edge + 0.5*last_coarse)*period + lag}
+.param at_bottom={last_coarse > 0.5 ? 0 : gray_bit(31, bit)}
 vtap source 0 pwl(0 {at_above*vdd_logic} {3*period + lag} {at_above*vdd_logic}
 + {3*period + lag + edge_rise} {at_level*vdd_logic} {4*period + lag} {at_level*vdd_logic}
-+ {4*period + lag + edge_rise} {at_below*vdd_logic} {tap_slew} {at_below*vdd_logic} {tap_slew + edge_rise} 0)
++ {4*period + lag + edge_rise} {at_below*vdd_logic} {5*period + lag} {at_below*vdd_logic}
++ {5*period + lag + edge_rise} {at_bottom*vdd_logic} {8*period + lag} {at_bottom*vdd_logic}
++ {8*period + lag + edge_rise} 0)
 rtap source out 1k
 .ends tap_bit
 xtap0 tap0 tap_bit bit=0
@@ -105,7 +107,7 @@ shell rm -f hold.txt
 foreach held 0 7 16 24 31
   alterparam level = $held
   reset
-  let slew_edge = 5
+  let slew_edge = 8
   if $held > 30
     let slew_edge = 4
   end
