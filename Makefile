@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion boundaries rtl string layout test tb check signoff
+.PHONY: all conversion boundaries hold-resolution rtl string layout test tb check signoff
 
 all: conversion
 
@@ -19,6 +19,13 @@ boundaries: rtl string layout
 	$(PYTHON) measure/boundary.py --table build/sweeps/middle/spec/conversion/tt_*
 	signoff sim signoff/adc.toml conversion --corner ss_cold --at boundary=1 --at spread=1 --out build/sweeps/bottom
 	$(PYTHON) measure/boundary.py --table build/sweeps/bottom/spec/conversion/ss_cold_*
+
+# the hold bench at tt without mismatch, with each simulator setting tightened tenfold in turn
+hold-resolution: rtl string layout
+	signoff sim signoff/adc.toml hold --corner tt --samples 0 --out build/sweeps/hold_resolution/base
+	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at reltol_run=1e-5 --out build/sweeps/hold_resolution/reltol
+	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at chgtol_run=1e-15 --out build/sweeps/hold_resolution/chgtol
+	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at step_run=2e-11 --out build/sweeps/hold_resolution/step
 
 # sequencer image for d_cosim
 rtl:

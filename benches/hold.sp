@@ -17,6 +17,9 @@ Level held on CH at five coarse levels of one column, with one mismatch draw
 .param last_coarse={level > 30.5 ? 1 : 0}
 .param slew_edge={last_coarse > 0.5 ? 4 : 8}
 .csparam period={period}
+* simulator settings, tightened one at a time by `make hold-resolution`
+.param reltol_run=1e-4 chgtol_run=1e-14 step_run=0.2n
+.csparam reltol_run={reltol_run} chgtol_run={chgtol_run} step_run={step_run}
 
 * Tap codes: bit 6 selects the fine tree, bits 5 to 0 are the Gray code of the level
 .func binary_bit(n, k) {floor(n/pwr(2, k)) - 2*floor(n/pwr(2, k + 1))}
@@ -107,13 +110,14 @@ shell rm -f hold.txt
 foreach held 0 7 16 24 31
   alterparam level = $held
   reset
+  option reltol=$&reltol_run chgtol=$&chgtol_run
   let slew_edge = 8
   if $held > 30
     let slew_edge = 4
   end
   let read_at = (slew_edge + 7.9)*period
   let stop = read_at + 0.5n
-  tran 0.1n $&stop 0 0.2n
+  tran 0.1n $&stop 0 $&step_run
   let held_volts = -1
   meas tran held_volts find v(xadc.xslice.vcomp) at=$&read_at
   meas tran vrt_volts find v(vrt) at=$&read_at

@@ -44,25 +44,30 @@ of the 0.5 LSB row. Runs at tt without mismatch, on the circuit of commit 0b9be3
 That bench also put the column-to-column mismatch of FBSW, its dummy and CH into a row that
 removes only a column's common offset. The bench now holds all five levels on one column, in
 five short runs of one ngspice run, so they share one mismatch draw. Each run starts from an
-operating point on the level above, steps to the level, opens FBSW on the next edge, slews to
-fine level 0 and swaps SADC1 and SADC2 as a conversion does, about 13 cycles a level. The phases
+operating point on the level above, steps to the level, opens FBSW on the next edge, jumps to
+level 31, slews to fine level 0 and swaps SADC1 and SADC2 as a conversion does, about 16 cycles
+a level. The jump matters, because a slew from the level below instead gave each level its own
+recovery of the bus and moved the fine level 0 at the read by 0.13 LSB from level to level. The phases
 are PWL sources at the logic rail through the real level shifters and tap delays. It uses the
 default charge tolerance and a 0.2 ns step limit, and the ideal levels are taps of the string
 between the voltages at its VRT and VRB pins, because the conversion is ratiometric and the
 string's 100 uA drops about 0.5 mV in the reference's 5 ohm at each pin.
 
-Each setting tightened tenfold on its own, at tt without mismatch (`signoff sim` of copies of
-the bench at tt, working tree on top of commit 003e9f9, schematic):
+Each setting tightened tenfold on its own, at tt without mismatch, on the extracted slice
+(`make hold-resolution`, working tree on top of commit 0301c3d):
 
-| Settings | Errors at levels 0, 7, 16, 24, 31 (LSB) | Spread (LSB) | CPU (s) |
-|---|---|---|---|
-| reltol 1e-4, default charge tolerance (1e-14 C), 0.2 ns step limit (the bench) | 44.808 44.915 44.174 44.454 44.132 | 0.783 | 75 |
-| reltol 1e-5 | 44.846 44.972 44.248 44.522 44.194 | 0.778 | |
-| charge tolerance 1e-15 C | 44.831 44.963 44.242 44.515 44.187 | 0.776 | |
-| 0.02 ns step limit | 44.801 44.887 44.153 44.448 44.139 | 0.748 | |
+| Settings | Errors at levels 0, 7, 16, 24, 31 (LSB) | Spread (LSB) |
+|---|---|---|
+| reltol 1e-4, charge tolerance 1e-14 C, 0.2 ns step limit (the bench) | 47.768 48.130 47.363 47.874 47.574 | 0.768 |
+| reltol 1e-5 | 47.779 48.151 47.379 47.897 47.592 | 0.772 |
+| charge tolerance 1e-15 C | 47.773 48.149 47.376 47.891 47.586 | 0.773 |
+| 0.02 ns step limit | 47.768 48.131 47.361 47.881 47.578 | 0.771 |
 
-The spread moves by 0.035 LSB at most, inside the 0.1 LSB that we allow the bench. The common
-47 LSB is the fine-phase offset, which every level shares.
+The spread moves by 0.005 LSB at most, well inside the 0.1 LSB that we allow the bench. The
+common 47 LSB is the fine-phase offset, which every level shares. The bench takes 75 s of CPU
+at tt. An earlier form of the short bench, which slewed to fine level 0 from the level below,
+moved by 0.035 LSB with the step limit (copies of the bench at tt, working tree on top of
+commit 003e9f9, schematic slice).
 
 ## One analysis per run with d_cosim
 
