@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion boundaries hold-resolution rtl string layout test tb check signoff
+.PHONY: all conversion boundaries hold-resolution crossings rtl string layout test tb check signoff
 
 all: conversion
 
@@ -26,6 +26,12 @@ hold-resolution: rtl string layout
 	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at reltol_run=1e-5 --out build/sweeps/hold_resolution/reltol
 	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at chgtol_run=1e-15 --out build/sweeps/hold_resolution/chgtol
 	signoff sim signoff/adc.toml hold --corner tt --samples 0 --at step_run=2e-11 --out build/sweeps/hold_resolution/step
+
+# each block's shortest bench at the crossings of the ranges beyond the sign-off corners
+CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
+crossings: rtl string layout
+	signoff sim sweeps/crossings.toml ramp loop noise hold comparator sampler --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
+	cat build/sweeps/crossings/spec/table.md
 
 # sequencer image for d_cosim
 rtl:

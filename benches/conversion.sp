@@ -94,9 +94,8 @@ xpixel gate vin pixel_supply 0 pixel
 
 .control
 set xtrtol=7
-* A looser charge tolerance takes 40 % of the time points away. It left every code and every
-* sampled input of this bench unchanged at tt.
-option chgtol=1e-13
+* The default charge tolerance: 1e-13 C took 40 % of the time points away on the schematic slice,
+* but on the extracted slice it stopped at the first coarse step (timestep too small).
 let lsb = 1/1024
 let stop = t0 + 4*conversion + 3*period
 tran 0.5n $&stop 0 2n

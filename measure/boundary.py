@@ -32,40 +32,88 @@ def fine_count(code, d1):
     return d2
 
 
-def crossing_edge(differences):
-    """Where the comparator's input difference, positive before the trip, first reaches zero.
-
-    DIFFERENCES maps each fine sampling edge to V(GR) - V(GI) less its auto-zeroed value. The
-    result is in edges, interpolated between the last positive sample and the next one, together
-    with that next edge, which an ideal SYNC register would have sampled the trip on.
-    """
+def check_edges(differences):
     edges = list(range(FINE_SAMPLE, LAST_EDGE + 1))
     missing = [edge for edge in edges if edge not in differences]
     if missing:
         raise MeasureError(f"no input difference at fine edges {missing[:4]}{'...' if len(missing) > 4 else ''}")
-    if differences[FINE_SAMPLE] <= 0:
+    return edges
+
+
+def crossing_edge(differences, threshold=0.0):
+    """Where the comparator's input difference, above THRESHOLD before the trip, first falls below it.
+
+    DIFFERENCES maps each fine sampling edge to V(GR) - V(GI) less its auto-zeroed value. The
+    result is in edges, interpolated between the last sample at or above the threshold and the
+    next one, together with that next edge, on which a comparator with that threshold would have
+    taken the trip.
+    """
+    edges = check_edges(differences)
+    if differences[FINE_SAMPLE] < threshold:
         raise MeasureError("the input difference is past the trip already at fine level 0, so the trip is not bracketed")
     for edge in edges[1:]:
-        after = differences[edge]
-        if after <= 0:
-            before = differences[edge - 1]
+        after = differences[edge] - threshold
+        if after < 0:
+            before = differences[edge - 1] - threshold
             return edge - 1 + before / (before - after), edge
     raise MeasureError("the input difference never changes sign in the fine window")
 
 
-def fractional_input(x, code, fbsw_edge, differences):
+def counts(conversion):
+    _, code, fbsw_edge, differences = conversion
+    d1 = coarse_count(fbsw_edge)
+    d2 = fine_count(code, d1)
+    check_edges(differences)
+    return d1, d2
+
+
+def trip_bracket(conversion):
+    """The comparator's threshold lies below the sample at the edge before SYNC took the trip and
+    above the sample at that edge; a trip at the first fine edge leaves no upper bound."""
+    _, d2 = counts(conversion)
+    differences = conversion[3]
+    sync_edge = FINE_SAMPLE + d2
+    upper = differences[sync_edge - 1] if sync_edge > FINE_SAMPLE else math.inf
+    return differences[sync_edge], upper
+
+
+def comparator_threshold(conversions):
+    """The threshold, in volts of the input difference, that every conversion's trip agrees with.
+
+    The comparator trips a little past the auto-zeroed value of its input difference, by its
+    offset after auto-zero and the overdrive that it needs within a cycle. That threshold is common
+    to the conversions of one run, so it lies inside the bracket of each of them, and we take the
+    middle of their common part. Where they share none, some trip was taken at another edge than the
+    rest agree with, and the mid-scale conversion's bracket alone sets the threshold.
+    """
+    brackets = [trip_bracket(conversion) for conversion in conversions]
+    lower = max(low for low, _ in brackets)
+    upper = min(high for _, high in brackets)
+    agreed = lower < upper
+    if not agreed:
+        lower, upper = brackets[0]
+    if math.isinf(upper):
+        raise MeasureError("the mid-scale conversion tripped at the first fine edge, so its threshold is not bracketed")
+    return (lower + upper) / 2, agreed
+
+
+def fractional_input(x, code, fbsw_edge, differences, threshold=0.0):
     """The input that the conversion resolved, in LSB, and its D1 and D2.
 
     The fine level j sits on the bus in cycle 64 + j and is sampled at edge 65 + j. With an ideal
-    comparator the difference crosses zero at j = y - 1, where y = x - 32*D1 + 16, so the resolved
-    input is 32*D1 - 16 + (crossing - 64). A trip that SYNC took at another edge than the first one
-    after the crossing shifts it by that many LSB.
+    comparator the difference crosses its threshold at j = y - 1, where y = x - 32*D1 + 16, so the
+    resolved input is 32*D1 - 16 + (crossing - 64). A trip that SYNC took at another edge than the
+    first one after the crossing shifts it by that many LSB.
     """
-    d1 = coarse_count(fbsw_edge)
-    d2 = fine_count(code, d1)
-    crossing, first_edge = crossing_edge(differences)
+    d1, d2 = counts((x, code, fbsw_edge, differences))
+    crossing, first_edge = crossing_edge(differences, threshold)
     sync_edge = FINE_SAMPLE + d2
     return 32 * d1 - 16 + (crossing - 64) + (sync_edge - first_edge), d1, d2
+
+
+def resolved_inputs(conversions):
+    threshold, agreed = comparator_threshold(conversions)
+    return [fractional_input(*conversion, threshold=threshold) for conversion in conversions], threshold, agreed
 
 
 def boundary_errors_lsb(conversions):
@@ -75,7 +123,7 @@ def boundary_errors_lsb(conversions):
     """
     if len(conversions) < 2:
         raise MeasureError("need the mid-scale conversion and at least one boundary conversion")
-    resolved = [fractional_input(*conversion)[0] for conversion in conversions]
+    resolved = [value for value, _, _ in resolved_inputs(conversions)[0]]
     offset = resolved[0] - conversions[0][0]
     return [value - conversion[0] - offset for value, conversion in zip(resolved[1:], conversions[1:])]
 
@@ -97,11 +145,13 @@ def read_conversions(folder):
 
 
 def print_table(conversions):
+    results, threshold, agreed = resolved_inputs(conversions)
     print(f"{'conversion':>10} {'x (LSB)':>9} {'ideal':>6} {'code':>6} {'D1':>3} {'D2':>3} {'resolved':>9}")
-    for number, conversion in enumerate(conversions):
+    for number, (conversion, (resolved, d1, d2)) in enumerate(zip(conversions, results)):
         x, code = conversion[0], conversion[1]
-        resolved, d1, d2 = fractional_input(*conversion)
         print(f"{number:>10} {x:9.2f} {ideal_code(x):6d} {int(code):6d} {d1:3d} {d2:3d} {resolved:9.3f}")
+    print(f"comparator threshold {threshold * 1e3:.3f} mV from its auto-zeroed value, "
+          f"{'agreed by every trip' if agreed else 'from the mid-scale conversion alone'}")
 
 
 def main(argv):
@@ -121,11 +171,13 @@ def main(argv):
         print_table(conversions)
         return
     errors = boundary_errors_lsb(conversions)
+    results, threshold, agreed = resolved_inputs(conversions)
     worst = max(errors, key=abs)
-    for number, conversion in enumerate(conversions):
-        resolved, d1, d2 = fractional_input(*conversion)
+    for number, (conversion, (resolved, _, _)) in enumerate(zip(conversions, results)):
         print(f"ideal_code_{number} = {ideal_code(conversion[0])}")
         print(f"resolved_x_{number} = {resolved:.3f}")
+    print(f"threshold_mv = {threshold * 1e3:.4f}")
+    print(f"trips_agree = {int(agreed)}")
     print(f"boundary_error_lsb = {abs(worst):.3f}")
     print(f"boundary_signed_error_lsb = {worst:.3f}")
 

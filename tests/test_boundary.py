@@ -4,27 +4,25 @@ import sys
 
 import pytest
 
-from measure.boundary import (boundary_errors_lsb, crossing_edge, fractional_input, ideal_code,
-                              read_conversions)
+from measure.boundary import (boundary_errors_lsb, comparator_threshold, crossing_edge, fractional_input,
+                              ideal_code, read_conversions, trip_bracket)
 from measure.readings import MeasureError
 
 STEP_VOLTS = 0.9e-3
 
 
-def conversion(x, threshold=0.0, coarse_shift=0, sync_shift=0, slope=STEP_VOLTS):
-    """One conversion of a converter whose comparator trips THRESHOLD LSB late.
+def conversion(x, offset=0.0, threshold=0.0, coarse_shift=0, sync_shift=0, slope=STEP_VOLTS):
+    """One conversion of a column with an input-referred OFFSET in LSB.
 
-    COARSE_SHIFT moves the coarse decision by whole steps inside the redundancy, SYNC_SHIFT moves
-    the edge at which the fine trip is taken.
+    Its comparator trips once the input difference is THRESHOLD LSB past zero. COARSE_SHIFT moves
+    the coarse decision by whole steps inside the redundancy, and SYNC_SHIFT moves the edge at which
+    the fine trip is taken.
     """
-    d1 = min(max(math.floor((x - threshold) / 32), 0), 31) + coarse_shift
-    y = x - threshold - 32 * d1 + 16
-    d2 = math.floor(y) + sync_shift
+    d1 = min(max(math.floor((x + offset) / 32), 0), 31) + coarse_shift
+    y = x + offset - 32 * d1 + 16
+    differences = {edge: (y - 1 - max(edge - 65, 0)) * slope for edge in range(64, 129)}
+    d2 = next(edge - 65 for edge in range(65, 129) if differences[edge] < -threshold * slope) + sync_shift
     code = 32 * d1 + d2 - 16
-    differences = {}
-    for edge in range(64, 129):
-        level = max(edge - 65, 0)
-        differences[edge] = (y - 1 - level) * slope
     return (x, code, 25 + d1, differences)
 
 
@@ -41,8 +39,24 @@ def test_counts_of_a_known_conversion():
 
 
 def test_column_offset_is_removed():
-    rows = [conversion(x, threshold=2.7) for x in (527.5, 980.5, 992.5, 1004.5)]
+    rows = [conversion(x, offset=2.7) for x in (527.5, 980.5, 992.5, 1004.5)]
     assert boundary_errors_lsb(rows) == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+def test_common_comparator_threshold_is_an_offset_wherever_the_crossings_fall():
+    rows = [conversion(x, offset=1.1, threshold=0.3) for x in (527.46, 980.2, 992.75, 1004.95)]
+    assert boundary_errors_lsb(rows) == pytest.approx([0, 0, 0], abs=1e-9)
+    threshold, agreed = comparator_threshold(rows)
+    assert agreed
+    assert -0.45 * STEP_VOLTS < threshold < -0.25 * STEP_VOLTS
+
+
+def test_threshold_is_bracketed_by_every_trip():
+    rows = [conversion(x, threshold=0.3) for x in (527.5, 980.2, 992.9)]
+    threshold, agreed = comparator_threshold(rows)
+    assert agreed
+    for low, high in (trip_bracket(row) for row in rows):
+        assert low < threshold <= high
 
 
 def test_coarse_decision_inside_the_redundancy_costs_nothing():
@@ -51,7 +65,7 @@ def test_coarse_decision_inside_the_redundancy_costs_nothing():
 
 
 def test_trip_taken_one_edge_early_reads_one_lsb_low():
-    rows = [conversion(527.5), conversion(992.44, sync_shift=-1)]
+    rows = [conversion(527.5), conversion(992.9, sync_shift=-1)]
     assert boundary_errors_lsb(rows) == pytest.approx([-1], abs=1e-9)
 
 
@@ -60,11 +74,26 @@ def test_trip_taken_one_edge_late_reads_one_lsb_high():
     assert boundary_errors_lsb(rows) == pytest.approx([1], abs=1e-9)
 
 
+def test_early_trip_that_a_common_threshold_explains_is_an_offset():
+    # 992.44 tripped one edge early, but a comparator that trips 0.47 LSB early gives the same two
+    # codes, and its boundary error is that of an offset
+    rows = [conversion(527.5), conversion(992.44, sync_shift=-1)]
+    assert comparator_threshold(rows)[1]
+    assert boundary_errors_lsb(rows) == pytest.approx([0], abs=0.1)
+
+
 def test_planted_fractional_error():
-    judged = conversion(992.44, threshold=0.3)
-    judged = (992.44, *judged[1:])
-    rows = [conversion(527.5), judged]
-    assert boundary_errors_lsb(rows) == pytest.approx([-0.3], abs=1e-9)
+    rows = [conversion(527.5), conversion(980.5), conversion(992.44, offset=-0.3)]
+    assert boundary_errors_lsb(rows) == pytest.approx([0, -0.3], abs=1e-9)
+
+
+def test_early_trip_is_found_beside_a_common_threshold():
+    rows = [conversion(x, threshold=0.3) for x in (527.5, 980.5, 1004.5)]
+    rows.append(conversion(992.5, threshold=0.3, sync_shift=-1))
+    errors = boundary_errors_lsb(rows)
+    assert not comparator_threshold(rows)[1]
+    assert errors == pytest.approx([0, 0, -1], abs=0.35)
+    assert errors[2] < -0.65
 
 
 def test_slope_of_the_difference_does_not_matter():
@@ -81,13 +110,12 @@ def test_crossing_between_edges():
 
 @pytest.mark.parametrize("order", ["low first", "high first"])
 def test_worst_is_kept_in_either_order(order):
-    low = conversion(980.5, sync_shift=-1)
-    high = conversion(1004.5, threshold=0.4)
-    high = (1004.5, *high[1:])
+    low = conversion(980.5, offset=-0.7)
+    high = conversion(1004.5, offset=0.4)
     judged = [low, high] if order == "low first" else [high, low]
     errors = boundary_errors_lsb([conversion(527.5)] + judged)
-    assert max(errors, key=abs) == pytest.approx(-1)
-    assert sorted(errors) == pytest.approx([-1, -0.4])
+    assert max(errors, key=abs) == pytest.approx(-0.7)
+    assert sorted(errors) == pytest.approx([-0.7, 0.4])
 
 
 def test_ideal_code_clamps():
@@ -161,15 +189,16 @@ def test_read_back_what_was_written(tmp_path):
 
 
 def test_script_prints_the_figures(tmp_path):
-    write_run(tmp_path, [conversion(527.5, threshold=1.2), conversion(980.5, threshold=1.2, sync_shift=-1),
-                         conversion(992.5, threshold=1.2), conversion(1004.5, threshold=1.2)])
+    write_run(tmp_path, [conversion(527.5, offset=1.2), conversion(980.5, offset=1.2),
+                         conversion(992.5, offset=0.6), conversion(1004.5, offset=1.2)])
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["boundary_error_lsb"]) == pytest.approx(1.0, abs=1e-3)
-    assert float(figures["boundary_signed_error_lsb"]) == pytest.approx(-1.0, abs=1e-3)
+    assert float(figures["boundary_error_lsb"]) == pytest.approx(0.6, abs=1e-3)
+    assert float(figures["boundary_signed_error_lsb"]) == pytest.approx(-0.6, abs=1e-3)
     assert figures["ideal_code_2"] == "992"
-    assert float(figures["resolved_x_3"]) == pytest.approx(1004.5 - 1.2, abs=1e-3)
+    assert figures["trips_agree"] == "1"
+    assert float(figures["resolved_x_3"]) == pytest.approx(1004.5 + 1.2, abs=0.5)
 
 
 def test_table_lists_every_conversion(tmp_path):
@@ -177,9 +206,10 @@ def test_table_lists_every_conversion(tmp_path):
     result = run_script(tmp_path, "--table", str(tmp_path), env_dir=False)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 3
-    assert lines[1].split() == ["0", "527.50", "527", "527", "16", "31", "527.500"]
+    assert len(lines) == 4
+    assert lines[1].split()[:6] == ["0", "527.50", "527", "527", "16", "31"]
     assert lines[2].split()[:6] == ["1", "383.46", "383", "383", "11", "47"]
+    assert "agreed by every trip" in lines[3]
 
 
 @pytest.mark.parametrize("edges_text", ["", "0 65 x\n", "0 65 1e-3 4\n", "0 65 1e-3\n0 65 1e-3\n"])
