@@ -103,7 +103,39 @@ ccmp cmp 0 10f
 .ic v(xadc.xslice.vcomp)={above > 62.5 ? 1.5 : 1.5 - (above + 1)/32}
 .ic v(xadc.xslice.p)=1.46875 v(xadc.xslice.b)=1.46875 v(xadc.xslice.gi)=0.8 v(xadc.xslice.gr)=0.8
 
-.save v(xadc.xslice.vcomp) v(vrt) v(vrb)
+* Latch states for the operating point
+* A failed operating point falls back to a transient one, which left a level shifter's latch in
+* the wrong state in one run at ss_hot (SADC2 closed in the coarse phase). The latches of the
+* level shifters and tap delays are hinted at the states of their inputs at time zero.
+.nodeset v(xadc.az_h)={vdd} v(xadc.az_hb)=0 v(xadc.xshift_az.q_b)=0 v(xadc.xshift_az.in_b)=0
+.nodeset v(xadc.ms_h)=0 v(xadc.ms_hb)={vdd} v(xadc.xshift_ms.q_b)={vdd} v(xadc.xshift_ms.in_b)={vdd_logic}
+.nodeset v(xadc.mr_h)={vdd} v(xadc.mr_hb)=0 v(xadc.xshift_mr.q_b)=0 v(xadc.xshift_mr.in_b)=0
+.nodeset v(xadc.fbsw_h)=0 v(xadc.fbsw_hb)={vdd} v(xadc.xshift_fbsw.q_b)={vdd} v(xadc.xshift_fbsw.in_b)={vdd_logic}
+.nodeset v(xadc.sadc1_h)={vdd} v(xadc.sadc1_hb)=0 v(xadc.xshift_sadc1.q_b)=0 v(xadc.xshift_sadc1.in_b)=0
+.nodeset v(xadc.sadc2_h)=0 v(xadc.sadc2_hb)={vdd} v(xadc.xshift_sadc2.q_b)={vdd} v(xadc.xshift_sadc2.in_b)={vdd_logic}
+.nodeset v(xadc.xgenerator.xdelay_tap0.q)={gray_bit(above, 0)*vdd} v(xadc.xgenerator.xdelay_tap0.q_b)={(1 - gray_bit(above, 0))*vdd}
++ v(xadc.xgenerator.xdelay_tap0.slow)={gray_bit(above, 0)*vdd} v(xadc.xgenerator.xdelay_tap0.slow_b)={(1 - gray_bit(above, 0))*vdd}
++ v(xadc.xgenerator.sel0)={gray_bit(above, 0)*vdd} v(xadc.xgenerator.sel0_b)={(1 - gray_bit(above, 0))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap1.q)={gray_bit(above, 1)*vdd} v(xadc.xgenerator.xdelay_tap1.q_b)={(1 - gray_bit(above, 1))*vdd}
++ v(xadc.xgenerator.xdelay_tap1.slow)={gray_bit(above, 1)*vdd} v(xadc.xgenerator.xdelay_tap1.slow_b)={(1 - gray_bit(above, 1))*vdd}
++ v(xadc.xgenerator.sel1)={gray_bit(above, 1)*vdd} v(xadc.xgenerator.sel1_b)={(1 - gray_bit(above, 1))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap2.q)={gray_bit(above, 2)*vdd} v(xadc.xgenerator.xdelay_tap2.q_b)={(1 - gray_bit(above, 2))*vdd}
++ v(xadc.xgenerator.xdelay_tap2.slow)={gray_bit(above, 2)*vdd} v(xadc.xgenerator.xdelay_tap2.slow_b)={(1 - gray_bit(above, 2))*vdd}
++ v(xadc.xgenerator.sel2)={gray_bit(above, 2)*vdd} v(xadc.xgenerator.sel2_b)={(1 - gray_bit(above, 2))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap3.q)={gray_bit(above, 3)*vdd} v(xadc.xgenerator.xdelay_tap3.q_b)={(1 - gray_bit(above, 3))*vdd}
++ v(xadc.xgenerator.xdelay_tap3.slow)={gray_bit(above, 3)*vdd} v(xadc.xgenerator.xdelay_tap3.slow_b)={(1 - gray_bit(above, 3))*vdd}
++ v(xadc.xgenerator.sel3)={gray_bit(above, 3)*vdd} v(xadc.xgenerator.sel3_b)={(1 - gray_bit(above, 3))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap4.q)={gray_bit(above, 4)*vdd} v(xadc.xgenerator.xdelay_tap4.q_b)={(1 - gray_bit(above, 4))*vdd}
++ v(xadc.xgenerator.xdelay_tap4.slow)={gray_bit(above, 4)*vdd} v(xadc.xgenerator.xdelay_tap4.slow_b)={(1 - gray_bit(above, 4))*vdd}
++ v(xadc.xgenerator.sel4)={gray_bit(above, 4)*vdd} v(xadc.xgenerator.sel4_b)={(1 - gray_bit(above, 4))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap5.q)={gray_bit(above, 5)*vdd} v(xadc.xgenerator.xdelay_tap5.q_b)={(1 - gray_bit(above, 5))*vdd}
++ v(xadc.xgenerator.xdelay_tap5.slow)={gray_bit(above, 5)*vdd} v(xadc.xgenerator.xdelay_tap5.slow_b)={(1 - gray_bit(above, 5))*vdd}
++ v(xadc.xgenerator.sel5)={gray_bit(above, 5)*vdd} v(xadc.xgenerator.sel5_b)={(1 - gray_bit(above, 5))*vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap6.q)={0*vdd} v(xadc.xgenerator.xdelay_tap6.q_b)={(1 - 0)*vdd}
++ v(xadc.xgenerator.xdelay_tap6.slow)={0*vdd} v(xadc.xgenerator.xdelay_tap6.slow_b)={(1 - 0)*vdd}
++ v(xadc.xgenerator.sel6)={0*vdd} v(xadc.xgenerator.sel6_b)={(1 - 0)*vdd}
+
+.save v(xadc.xslice.vcomp) v(vrt) v(vrb) v(ramp) v(vref) v(xadc.xslice.b)
 
 .control
 shell rm -f hold.txt
@@ -124,6 +156,21 @@ foreach held 0 7 16 24 31
   meas tran vrb_volts find v(vrb) at=$&read_at
   if held_volts < 0
     echo "error: no held level at level $held"
+    quit 1
+  end
+
+  * switch states: VCOMP on the bus before FBSW opens, B on VREF before SADC1 opens, B on the
+  * bus at the read
+  let before_open = 4*period
+  let before_release = (slew_edge + 4)*period
+  meas tran vcomp_open find v(xadc.xslice.vcomp) at=$&before_open
+  meas tran bus_open find v(ramp) at=$&before_open
+  meas tran b_release find v(xadc.xslice.b) at=$&before_release
+  meas tran vref_release find v(vref) at=$&before_release
+  meas tran b_read find v(xadc.xslice.b) at=$&read_at
+  meas tran bus_read find v(ramp) at=$&read_at
+  if abs(vcomp_open - bus_open) > 2m | abs(b_release - vref_release) > 2m | abs(b_read - bus_read) > 2m
+    echo "error: a switch of the slice is in the wrong state at level $held (a failed operating point leaves latches so)"
     quit 1
   end
   * deviations from the nominal values in uV, because echo prints six digits
