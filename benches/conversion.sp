@@ -87,6 +87,38 @@ xpixel gate vin pixel_supply 0 pixel
 .ic v(xadc.xslice.p)=1.47 v(xadc.xslice.gi)=0.8 v(xadc.xslice.gr)=0.8
 + v(xadc.xslice.vcomp)=1.5 v(xadc.xslice.b)=1.47
 
+* Latch states for the operating point
+* The sequencer's outputs are low at time zero, and the latches of the level shifters and tap
+* delays are hinted at that state, because a failed operating point falls back to a transient
+* one that can leave a latch in the wrong state.
+.nodeset v(xadc.az_h)=0 v(xadc.az_hb)={vdd} v(xadc.xshift_az.q_b)={vdd} v(xadc.xshift_az.in_b)={vdd_logic}
+.nodeset v(xadc.ms_h)=0 v(xadc.ms_hb)={vdd} v(xadc.xshift_ms.q_b)={vdd} v(xadc.xshift_ms.in_b)={vdd_logic}
+.nodeset v(xadc.mr_h)=0 v(xadc.mr_hb)={vdd} v(xadc.xshift_mr.q_b)={vdd} v(xadc.xshift_mr.in_b)={vdd_logic}
+.nodeset v(xadc.fbsw_h)=0 v(xadc.fbsw_hb)={vdd} v(xadc.xshift_fbsw.q_b)={vdd} v(xadc.xshift_fbsw.in_b)={vdd_logic}
+.nodeset v(xadc.sadc1_h)=0 v(xadc.sadc1_hb)={vdd} v(xadc.xshift_sadc1.q_b)={vdd} v(xadc.xshift_sadc1.in_b)={vdd_logic}
+.nodeset v(xadc.sadc2_h)=0 v(xadc.sadc2_hb)={vdd} v(xadc.xshift_sadc2.q_b)={vdd} v(xadc.xshift_sadc2.in_b)={vdd_logic}
+.nodeset v(xadc.xgenerator.xdelay_tap0.q)=0 v(xadc.xgenerator.xdelay_tap0.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap0.slow)=0 v(xadc.xgenerator.xdelay_tap0.slow_b)={vdd}
++ v(xadc.xgenerator.sel0)=0 v(xadc.xgenerator.sel0_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap1.q)=0 v(xadc.xgenerator.xdelay_tap1.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap1.slow)=0 v(xadc.xgenerator.xdelay_tap1.slow_b)={vdd}
++ v(xadc.xgenerator.sel1)=0 v(xadc.xgenerator.sel1_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap2.q)=0 v(xadc.xgenerator.xdelay_tap2.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap2.slow)=0 v(xadc.xgenerator.xdelay_tap2.slow_b)={vdd}
++ v(xadc.xgenerator.sel2)=0 v(xadc.xgenerator.sel2_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap3.q)=0 v(xadc.xgenerator.xdelay_tap3.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap3.slow)=0 v(xadc.xgenerator.xdelay_tap3.slow_b)={vdd}
++ v(xadc.xgenerator.sel3)=0 v(xadc.xgenerator.sel3_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap4.q)=0 v(xadc.xgenerator.xdelay_tap4.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap4.slow)=0 v(xadc.xgenerator.xdelay_tap4.slow_b)={vdd}
++ v(xadc.xgenerator.sel4)=0 v(xadc.xgenerator.sel4_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap5.q)=0 v(xadc.xgenerator.xdelay_tap5.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap5.slow)=0 v(xadc.xgenerator.xdelay_tap5.slow_b)={vdd}
++ v(xadc.xgenerator.sel5)=0 v(xadc.xgenerator.sel5_b)={vdd}
+.nodeset v(xadc.xgenerator.xdelay_tap6.q)=0 v(xadc.xgenerator.xdelay_tap6.q_b)={vdd}
++ v(xadc.xgenerator.xdelay_tap6.slow)=0 v(xadc.xgenerator.xdelay_tap6.slow_b)={vdd}
++ v(xadc.xgenerator.sel6)=0 v(xadc.xgenerator.sel6_b)={vdd}
+
 .save v(xadc.xslice.gi) v(xadc.xslice.gr) v(fbsw)
 .save v(vin) v(az) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .save v(code7) v(code8) v(code9) v(vdda) v(vddl) v(vrt) v(vrb) v(bias_supply)
