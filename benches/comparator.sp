@@ -1,13 +1,12 @@
-Comparator decision error of the column slice on a coarse staircase
+Comparator decision error of the column slice on a coarse staircase, at coarse levels 0, 15 and 31
 .include benches/pixel.sp
 .include cells/slice.sp
 
 .param tck=20n tr=0.2n t0=20n
 .param lsb={1/1024} step={1/32}
 .param vaz=1.03125 vpark=1.5 vrefl=1.46875
-* coarse level under test, in the middle of the range
+* coarse level of the whole conversion, in the middle of the range
 .param level=15
-.param topen={t0+(25+level)*tck+1n}
 .csparam tck={tck}
 .csparam t0={t0}
 .csparam lsb={lsb}
@@ -54,8 +53,8 @@ vmr mr_source 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0 {t0+17*tck} 0 {t0+17*tck+tr} {v
 vmrb mr_b_source 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+17*tck} {vdd} {t0+17*tck+tr} 0 {t0+128*tck} 0 {t0+128*tck+tr} {vdd})
 vaz az_source 0 pwl(0 {vdd} {t0+15.5*tck} {vdd} {t0+15.5*tck+tr} 0)
 vazb az_b_source 0 pwl(0 0 {t0+15.5*tck} 0 {t0+15.5*tck+tr} {vdd})
-vfb fbsw_source 0 pwl(0 {vdd} 1n {vdd} {1n+tr} 0 {t0+0.5*tck} 0 {t0+0.5*tck+tr} {vdd} {topen} {vdd} {topen+tr} 0)
-vfbb fbsw_b_source 0 pwl(0 0 1n 0 {1n+tr} {vdd} {t0+0.5*tck} {vdd} {t0+0.5*tck+tr} 0 {topen} 0 {topen+tr} {vdd})
+vfb fbsw_source 0 pwl(0 {vdd} 1n {vdd} {1n+tr} 0 {t0+0.5*tck} 0 {t0+0.5*tck+tr} {vdd})
+vfbb fbsw_b_source 0 pwl(0 0 1n 0 {1n+tr} {vdd} {t0+0.5*tck} {vdd} {t0+0.5*tck+tr} 0)
 vs1 sadc1_source 0 pwl(0 {vdd} {t0+60*tck} {vdd} {t0+60*tck+tr} 0)
 vs1b sadc1_b_source 0 pwl(0 0 {t0+60*tck} 0 {t0+60*tck+tr} {vdd})
 vs2 sadc2_source 0 pwl(0 0 {t0+61*tck} 0 {t0+61*tck+tr} {vdd} {t0+128*tck} {vdd} {t0+128*tck+tr} 0)
@@ -77,10 +76,12 @@ rs2b sadc2_b_source sadc2_b 500
 xslice vin ramp vref nbias ms ms_b mr mr_b az az_b fbsw fbsw_b sadc1 sadc1_b sadc2 sadc2_b cmp vdda_slice vddl 0 slice
 ccmp cmp 0 10f
 
-* Some mismatch samples found no operating point and fell back to a transient one. A 100 Gohm
-* leak from every node gives the operating point a DC path; it moves GI and GR together by
-* about 20 uV over a run, and their difference by far less.
-.option rshunt=1e11
+* Floating node
+* FBSW is closed at time zero, but its bootstrapped gate and capacitor have no DC path until the
+* switch first opens. .ic (without uic, so only the operating point sees it) holds the gate at
+* VDDA. A leak from every node (rshunt) would act in the transient too: 100 Gohm moved the fine
+* gain by 0.2 %.
+.ic v(xslice.fbsw_gate)={vdd}
 
 .control
 set num_threads=1
@@ -98,8 +99,12 @@ let n = 0
 let vin_low = 0
 let vin_high = 0
 let slope = 0
-let threshold = 1 + (level + 1)*step
-let tsync = t0 + (25 + level)*tck
+let gate_low = 0
+let gate_high = 0
+let estimate = 0
+let coarse_level = 0
+let threshold = 0
+let tsync = 0
 let tsample = t0 + 15.5*tck
 let half = vlogic/2
 let lower = 0
@@ -117,12 +122,14 @@ let iteration = 0
 let bisection_failures = 0
 let conversion_failures = 0
 let vin_trip = 0
+let errors = vector(3)
+let index = 0
 let decision_error = 0
 let coarse = -1
 let fine_count = -1
 let untrip = 1
 let trip_edge = 0
-let topen = tsync + 1n
+let topen = t0 + (25 + level)*tck + 1n
 let topen_end = topen + 0.2n
 let tclose = t0 + 0.5*tck
 let tclose_end = tclose + 0.2n
@@ -171,61 +178,96 @@ while n < cycles
 end
 alter @vbus[pwl] = bus
 
-* Pixel gate for a given VIN, from two operating points
-alter vpixel dc = 2.2
-op
-let vin_low = v(vin)
-alter vpixel dc = 2.8
-op
-let vin_high = v(vin)
-destroy all
-let slope = (vin_high - vin_low)/0.6
-
-* Bisection on VIN at the coarse level under test
-* FBSW stays closed, and a CMP sample below half the logic rail at the next rising edge is a trip
-alter @vfb[pwl] = [ 0 $&vanalog 1n $&vanalog 1.2n 0 $&tclose 0 $&tclose_end $&vanalog ]
-alter @vfbb[pwl] = [ 0 0 1n 0 1.2n $&vanalog $&tclose $&vanalog $&tclose_end 0 ]
-let lower = 2.2 + (threshold - 40*lsb - vin_low)/slope
-let upper = 2.2 + (threshold + 24*lsb - vin_low)/slope
-while iteration < 10
-  let gate = (lower + upper)/2
-  alter vpixel dc = gate
-  tran 0.1n $&tsync 0 0.5n
-  let tx = tsample
-  let count = length(time) - mean(time ge tx)*length(time)
-  let k = floor(count + 0.5)
-  if k lt 1
-    let bisection_failures = bisection_failures + 1
-    let k = 1
-  end
-  let sampled = v(vin)[k-1] + (v(vin)[k] - v(vin)[k-1])*(tx - time[k-1])/(time[k] - time[k-1])
-  let last = length(time) - 1
-  if v(cmp)[last] lt half
-    let lower = gate
-    let vin_lower = sampled
-    let trips = trips + 1
-  else
-    let upper = gate
-    let vin_upper = sampled
-  end
+* Bisection on VIN at each coarse level
+* FBSW stays closed, and a CMP sample below half the logic rail at the edge after the level
+* arrives is a trip. The pixel's gate for a given VIN comes from a line through two operating
+* points near the threshold, because the follower bends over the range. Eight runs on a 32 LSB
+* bracket resolve 0.125 LSB.
+foreach level_under_test 0 15 31
+  let coarse_level = $level_under_test
+  let threshold = 1 + (coarse_level + 1)*step
+  let tsync = t0 + (25 + coarse_level)*tck
+  let estimate = 1.2 + threshold
+  let gate_low = estimate - 0.05
+  let gate_high = estimate + 0.05
+  alter vpixel dc = gate_low
+  op
+  let vin_low = v(vin)
+  alter vpixel dc = gate_high
+  op
+  let vin_high = v(vin)
   destroy all
-  let iteration = iteration + 1
+  let slope = (vin_high - vin_low)/(gate_high - gate_low)
+  let lower = gate_low + (threshold - 24*lsb - vin_low)/slope
+  let upper = gate_low + (threshold + 8*lsb - vin_low)/slope
+  let vin_lower = 0
+  let vin_upper = 0
+  let trips = 0
+  let iteration = 0
+  while iteration < 8
+    let gate = (lower + upper)/2
+    alter vpixel dc = gate
+    tran 0.1n $&tsync 0 0.5n
+    let tx = tsample
+    let count = length(time) - mean(time ge tx)*length(time)
+    let k = floor(count + 0.5)
+    if k lt 1
+      let bisection_failures = bisection_failures + 1
+      let k = 1
+    end
+    let sampled = v(vin)[k-1] + (v(vin)[k] - v(vin)[k-1])*(tx - time[k-1])/(time[k] - time[k-1])
+    let last = length(time) - 1
+    if v(cmp)[last] lt half
+      let lower = gate
+      let vin_lower = sampled
+      let trips = trips + 1
+    else
+      let upper = gate
+      let vin_upper = sampled
+    end
+    destroy all
+    let iteration = iteration + 1
+  end
+  * a search that never or always tripped did not bracket the threshold
+  if trips eq 0
+    let bisection_failures = bisection_failures + 1
+    echo level $level_under_test: the comparator never tripped
+  end
+  if trips eq 8
+    let bisection_failures = bisection_failures + 1
+    echo level $level_under_test: the comparator always tripped
+  end
+  let vin_trip = (vin_lower + vin_upper)/2
+  let errors[index] = (threshold - vin_trip)/lsb
+  let index = index + 1
 end
-* a search that never or always tripped did not bracket the threshold
-if trips eq 0
-  let bisection_failures = bisection_failures + 1
-end
-if trips eq 10
-  let bisection_failures = bisection_failures + 1
-end
-let vin_trip = (vin_lower + vin_upper)/2
-let decision_error = (threshold - vin_trip)/lsb
 
-* One whole conversion in the middle of the bin
+* worst level by magnitude, sign kept
+let decision_error = errors[0]
+if abs(errors[1]) gt abs(decision_error)
+  let decision_error = errors[1]
+end
+if abs(errors[2]) gt abs(decision_error)
+  let decision_error = errors[2]
+end
+
+* One whole conversion in the middle of the bin at the middle level
 * FBSW opens 1 ns after the SYNC edge of the expected trip
 alter @vfb[pwl] = [ 0 $&vanalog 1n $&vanalog 1.2n 0 $&tclose 0 $&tclose_end $&vanalog $&topen $&vanalog $&topen_end 0 ]
 alter @vfbb[pwl] = [ 0 0 1n 0 1.2n $&vanalog $&tclose $&vanalog $&tclose_end 0 $&topen 0 $&topen_end $&vanalog ]
-let gate = 2.2 + (threshold - 16*lsb - vin_low)/slope
+let threshold = 1 + (level + 1)*step
+let estimate = 1.2 + threshold
+let gate_low = estimate - 0.05
+let gate_high = estimate + 0.05
+alter vpixel dc = gate_low
+op
+let vin_low = v(vin)
+alter vpixel dc = gate_high
+op
+let vin_high = v(vin)
+destroy all
+let slope = (vin_high - vin_low)/(gate_high - gate_low)
+let gate = gate_low + (threshold - 16*lsb - vin_low)/slope
 alter vpixel dc = gate
 let tx = t0 + 129*tck
 tran 0.1n $&tx 0 0.5n
@@ -308,9 +350,15 @@ let power = -(vanalog*(charge[finish] - charge[start]) + vlogic*(charge_logic[fi
 let power = power*1e6
 
 * A failed check withholds its figures, so that the row fails instead of reading a stale value
-echo bisection with $&trips trips in 10 runs and $&bisection_failures failed checks
+echo bisection at levels 0, 15 and 31 with $&bisection_failures failed checks
 echo conversion with coarse count $&coarse, fine count $&fine_count and $&conversion_failures failed checks
 if bisection_failures eq 0
+  let error_level0 = errors[0]
+  let error_level15 = errors[1]
+  let error_level31 = errors[2]
+  echo decision_error_level0_lsb = $&error_level0
+  echo decision_error_level15_lsb = $&error_level15
+  echo decision_error_level31_lsb = $&error_level31
   echo decision_error_lsb = $&decision_error
 end
 echo fine_untrip = $&untrip

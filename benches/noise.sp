@@ -114,6 +114,7 @@ if ktc lt 50
   echo noise check failed, the poly resistor and cmim give too little kT/C
   let total = -1
 end
+echo noise_uv is an estimate from .noise: the comparator noise weighted by the double sampling of the auto-zero, plus the kT/C of CS and CR
 echo noise_uv = $&total
 .endc
 .end
