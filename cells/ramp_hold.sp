@@ -49,9 +49,9 @@ xch3 vcomp b cap_cmim w=11.49u l=11.49u
 xch4 vcomp b cap_cmim w=11.49u l=11.49u
 xch5 vcomp b cap_cmim w=11.49u l=11.49u
 xch6 vcomp b cap_cmim w=11.49u l=11.49u
-xch7 b vcomp cap_cmim w=11.49u l=11.49u
-* trim unit at the array's spare site, about 0.02 LSB of fine gain
-xch8 vcomp b cap_cmim w=6u l=6u
+xch7 vcomp b cap_cmim w=11.49u l=11.49u
+* trim over the array's spare site and the dummy site above it, worth about 0.3 LSB of fine gain
+xch8 vcomp b cap_cmim w=11.49u l=25.38u
 
 * SADC1 and SADC2
 * b stays within 50 mV of vref, so both are plain transmission gates. SADC1 carries the CH

@@ -17,32 +17,49 @@ set comparator {
 }
 
 # Capacitor array, top row first
-# H is CH, R is CR and S is CS. T is the spare site of the CH trim, a smaller H. K is a unit of
-# CH with B on its top plate and VCOMP on its bottom one, like the CR units below it. P is a
-# dummy on P and D a pair of plates without a MIM on B. The units of a column are joined plate
-# to plate, and the lowest one takes both plates down the channels beside the column.
+# H is CH, R is CR and S is CS. T is the spare site of the CH trim, which may run on into the
+# site above it (U). P is a dummy on P, V a dummy on VSS and D a pair of plates without a MIM
+# on B. The units of a column are joined plate to plate, and the lowest one takes both plates
+# down the channels beside the column.
 set unit 11.49
-set trim {6.0 6.0}
+set trim {11.49 25.38}
 set array {
-    {D D R S P K D D}
+    {D H R S P V D U}
     {D H R S S R H T}
     {H H R S S R H H}
 }
-set plates {H {vcomp b} T {vcomp b} R {gr vcomp} S {gi p} K {b vcomp} P {p p} D {b b}}
+set plates {H {vcomp b} T {vcomp b} U {vcomp b} R {gr vcomp} S {gi p} P {p p} D {b b} V {vss vss}}
 # channels that take each column's bottom and top plate down, and the lines of each channel,
 # left to right, with a free place between GR and GI
 set drops {{1 1} {2 2} {2 3} {3 3} {5 5} {6 5} {6 6} {7 7}}
 set lines {1 {b vcomp} 2 {b vcomp} 3 {gr - gi p} 5 {p gi - gr} 6 {vcomp b} 7 {vcomp b}}
 
-# Track order where it matters: VCOMP and GR beside B, the ramp or each other, GR and GI apart
+# Track order where it matters
+# VCOMP lies between B and GR, away from the ramp. GR and GI keep off B, the first stage's
+# outputs and each other, and GI sits beside P as GR does beside VCOMP.
 set orders {
-    sd.2 {vss vdda late ramp b vcomp gr - gi p vref vin out3 out1}
-    gate.1 {nbias pb gi - tail - gr}
-    sd.cap {vss p gi b vcomp gr}
+    sd.2 {vss late vdda ramp vref out3 out1 vin p b vcomp gr gi}
+    gate.1 {nbias - gr - gi - pb vss out3 out1 out2 fbsw_b late_b}
+    sd.cap {gi p vss b vcomp gr}
 }
 
 set pitch 0.8
 set output build/layout/slice
+
+# Devices on the quiet nets
+# Short contacts and single vias keep the drain and source strips from facing each other over
+# their whole width. Raised strips go down to their track on Metal4 (moved aside by the offset),
+# a split puts a Metal2 stub of its net between a device's two strips, and a tied quad joins
+# its dummy gates to their source strips in place.
+set contacts {
+    xmf {diffcov 30 viasrc 1 viadrn 1}
+    xpair {diffcov 30 viasrc 1 viadrn 1}
+    xmaz1 {viasrc 1 viadrn 1}
+    xmaz2 {viasrc 1 viadrn 1}
+}
+set raised {xmaz1 {out1 1.0} xmaz2 {out3 -1.0} xpair {out1 0 out3 0}}
+set splits {xmf b}
+set tied {xpair}
 
 # Drawing helpers
 proc snap {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
@@ -93,8 +110,9 @@ proc mos {name type w l strips gates body x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     # The kit's spacings put the guard ring within the implant rules of thick-oxide gates
     # where there is no bottom contact, and a poly contact too near a 0.3 um wide strip.
+    set extra [expr {[dict exists $::contacts $name] ? [dict get $::contacts $name] : {}}]
     magic::gencell sg13g2::sg13_$type $name w $w l $l nf $nf guard 1 botc 0 viagl 100 \
-        diff_gate_space 0.32 diff_tap_space 0.5 gate_to_polycont 0.3
+        diff_gate_space 0.32 diff_tap_space 0.5 gate_to_polycont 0.3 {*}$extra
     if {$nf == 1} {set labels {D S G}} else {set labels {D0 S1 G0}}
     lassign [centre $name/[lindex $labels 0]] xd yd
     set step [expr {[lindex [centre $name/[lindex $labels 1]] 0] - $xd}]
@@ -103,13 +121,21 @@ proc mos {name type w l strips gates body x y} {
     set k 0
     foreach net $strips {
         set x [expr {$xd + $k*$step}]
-        pin sd $net $x $yd metal2
+        if {[dict exists $::raised $name] && [dict exists [dict get $::raised $name] $net]} {
+            pin sd $net $x $yd [list stack [dict get $::raised $name $net]]
+        } else {
+            pin sd $net $x $yd [expr {[dict exists $::splits $name] ? "narrow" : "metal2"}]
+        }
         # a 0.3 um strip gets too little Metal1 for the area rule
         if {$w < 0.35} {rect metal1 [expr {$x - 0.15}] [expr {$yd + 0.1}] [expr {$x + 0.15}] [expr {$yd - 0.26}]}
         incr k
     }
+    # the split ends its stub 0.4 um clear of the gate contact
+    if {[dict exists $::splits $name]} {
+        lappend ::pins [list sd.$::row [dict get $::splits $name] [expr {$xd + $step/2}] [expr {min($yd + 0.45, $yg - 0.4)}] split]
+    }
     set k 0
-    foreach net $gates {pin gate $net [expr {$xg + $k*$step}] $yg metal2; incr k}
+    foreach net $gates {if {$net ne "-"} {pin gate $net [expr {$xg + $k*$step}] $yg metal2}; incr k}
     pin sd $body $llx [expr {$lly + 0.3}] metal2
     return [expr {$urx - $llx}]
 }
@@ -128,14 +154,25 @@ proc fet {name type w l ng d g s body x y} {
 proc quad {name type size da ga db gb source body x y} {
     lassign $size w l ng
     set strips [list $source $source]
-    set gates [list $source]
+    set dummy [expr {$name in $::tied ? "-" : $source}]
+    set gates [list $dummy]
     for {set k 0} {$k < $ng/4} {incr k} {
         lappend strips $da $source $db $source $db $source $da $source
         lappend gates $ga $ga $gb $gb $gb $gb $ga $ga
     }
     lappend strips $source
-    lappend gates $source
-    return [mos $name $type [expr {double($w)/$ng}] $l $strips $gates $body $x $y]
+    lappend gates $dummy
+    set width [mos $name $type [expr {double($w)/$ng}] $l $strips $gates $body $x $y]
+    # dummy gates tied to the outer strips
+    if {$dummy eq "-"} {
+        lassign [centre $name/D0] xd yd
+        lassign [centre $name/G0] xg yg
+        set step [expr {[lindex [centre $name/S1] 0] - $xd}]
+        set xe [expr {$xd + (2*$ng + 2)*$step}]
+        rect metal2 [expr {$xd - 0.1}] [expr {$yd - 0.15}] [expr {$xd + 0.5}] [expr {$yg + 0.145}]
+        rect metal2 [expr {$xe - 0.5}] [expr {$yd - 0.15}] [expr {$xe + 0.1}] [expr {$yg + 0.145}]
+    }
+    return $width
 }
 
 # cmim with both plates taken down on Metal4, the top plate past its right side
@@ -169,7 +206,7 @@ proc nets {entry} {
     set a [lrange $entry 2 end]
     switch [lindex $entry 0] {
         fet {lassign $a type w l ng d g s body; return [list [list $d $s $body] [list $g]]}
-        quad {lassign $a type size da ga db gb source body; return [list [list $da $db $source $body] [list $ga $gb $source]]}
+        quad {lassign $a type size da ga db gb source body; return [list [list $da $db $source $body] [concat $ga $gb [expr {[lindex $entry 1] in $::tied ? {} : $source}]]]}
         cmim {lassign $a w l top bottom; return [list [list $bottom $top] {}]}
     }
 }
@@ -216,14 +253,14 @@ set rows [subst {
         {fet xml2p hv_pmos 1 0.45 1 late late_b vdda vdda}
     }
     {
-        {fet xmf hv_nmos 4 0.45 1 ramp fbsw_gate vcomp vss}
+        {fet xmf hv_nmos 4 0.45 1 vcomp fbsw_gate ramp vss}
         {fet xmfd hv_nmos 1 0.45 1 vcomp late_b vcomp vss}
         {cmim xccomp 1.14 2.15 vcomp late}
         {fet xms2n hv_nmos 2 0.45 1 b sadc2 ramp vss}
         {fet xms2p hv_pmos 4 0.4 1 b sadc2_b ramp vdda}
         {fet xms1n hv_nmos 4 0.45 1 b sadc1 vref vss}
         {fet xms1p hv_pmos 8 0.4 1 b sadc1_b vref vdda}
-        {fet xmaz2 hv_nmos [comparator xmaz] gr az out3 vss}
+        {fet xmaz2 hv_nmos [comparator xmaz] out3 az gr vss}
         {fet xmdz2 hv_nmos [comparator xmdz] gr az_b gr vss}
         {fet xmdz1 hv_nmos [comparator xmdz] gi az_b gi vss}
         {fet xmaz1 hv_nmos [comparator xmaz] gi az out1 vss}
@@ -263,7 +300,8 @@ proc vertical {net x y1 y2} {
 proc free {net x y1 y2} {
     foreach {v} $::verticals {
         lassign $v other xo lo hi
-        if {$other ne $net && abs($xo - $x) < $::pitch && $lo < $y2 + 0.5 && $hi > $y1 - 0.5} {return 0}
+        if {$other ne $net && abs($xo - $x) < $::pitch - 0.01 && $lo < $y2 + 0.5 && $hi > $y1 - 0.5} {return 0}
+        if {$other in {gi gr} && $net ni {gi gr} && $x > [lindex $::quiet 0] && $x < [lindex $::quiet 1] && $lo < $y2 && $hi > $y1} {return 0}
     }
     return 1
 }
@@ -277,6 +315,22 @@ proc connect {} {
         if {$layer eq "metal2"} {
             vwire metal2 $x $y $yt
             via 2 $x $yt
+        } elseif {$layer in {split narrow}} {
+            # narrow pads beside a split, which ends just past its track
+            vwire metal2 $x $y [expr {$layer eq "split" ? $yt - 0.35 : $yt}]
+            pad metal2 $x $yt 0.2 0.3
+            pad metal3 $x $yt 0.3 0.4
+            pad via2 $x $yt 0.2 0.2
+        } elseif {[lindex $layer 0] eq "stack"} {
+            # the larger Metal2 pad meets the area rule on a single-via strip
+            pad metal2 $x $y 0.3 0.5
+            via 2 $x $y
+            via 3 $x $y
+            set x2 [expr {$x + [lindex $layer 1]}]
+            hwire metal4 $y $x $x2 0.4
+            vertical $net $x2 $y $yt
+            via 3 $x2 $yt
+            set x $x2
         } else {
             vertical $net $x $y $yt
             via 3 $x $yt
@@ -353,7 +407,7 @@ dict for {k nets} $line {
 }
 
 # Units
-# TopVia1 in a channel gap takes a top plate to a bottom one (K's to B beside it, P's to itself)
+# TopVia1 in a channel gap takes P's top plate to its bottom one
 proc jumper {xfrom xv y xplate} {
     rect metal6 $xfrom [expr {$y - 0.82}] [expr {$xv + 0.82}] [expr {$y + 0.82}]
     rect metal5 [expr {$xv - 0.41}] [expr {$y - 1.0}] $xplate [expr {$y + 1.0}]
@@ -380,8 +434,12 @@ foreach types $array {
             }
             T {
                 lassign $trim w l
-                box values [expr {$xm - $w/2 - 0.6}]um [expr {$yc - $l/2 - 0.6}]um [expr {$xm - $w/2 - 0.6}]um [expr {$yc - $l/2 - 0.6}]um
+                set yt [expr {$l > $unit ? $y1 : $yc - $l/2 - 0.6}]
+                box values [expr {$xm - $w/2 - 0.6}]um ${yt}um [expr {$xm - $w/2 - 0.6}]um ${yt}um
                 magic::gencell sg13g2::cap_cmim xtrim w $w l $l
+                rect metal5 $x $y1 [expr {$x + $plate}] $y2
+            }
+            U {
                 rect metal5 $x $y1 [expr {$x + $plate}] $y2
             }
             default {
@@ -389,9 +447,10 @@ foreach types $array {
                 magic::gencell sg13g2::cap_cmim x$type$r$c w $unit l $unit
             }
         }
-        if {$type eq "K"} {
-            set far [expr {$kb > $c ? $xcol($kb) + 0.5 : $xcol([expr {$kb - 1}]) + $plate - 0.5}]
-            jumper $xm $xgap($kb) [expr {$yc + 2.8}] $far
+        # V is tied to the VSS dummy above it
+        if {$type eq "V"} {
+            rect metal5 [expr {$xm - 1.0}] [expr {$y2 - 0.5}] [expr {$xm + 1.0}] [expr {$ytop + 0.5}]
+            rect metal6 [expr {$xm - 1.0}] $yc [expr {$xm + 1.0}] [expr {$ytop + 1.0}]
         }
         if {$type eq "P"} {
             jumper $xm $xgap($kb) [expr {$yc + 2.8}] [expr {$kb > $c ? $x + $plate - 0.5 : $x + 0.5}]
@@ -400,7 +459,7 @@ foreach types $array {
         # plate to plate down the column, where the unit below has the same nets
         if {$r < 2} {
             lassign [dict get $plates [lindex $array [expr {$r + 1}] $c]] below_top below_bottom
-            if {$bottom eq $below_bottom} {rect metal5 [expr {$xm - 1.0}] [expr {$y1 - 1.4}] [expr {$xm + 1.0}] [expr {$y1 + 0.5}]}
+            if {$bottom eq $below_bottom} {rect metal5 $x [expr {$y1 - 1.4}] [expr {$x + $plate}] [expr {$y1 + 0.5}]}
             if {$top eq $below_top} {rect metal6 [expr {$xm - 1.0}] [expr {$y1 - 2.2}] [expr {$xm + 1.0}] [expr {$yc}]}
         }
 
@@ -416,13 +475,21 @@ foreach types $array {
             via 5 $xt $yt
         }
 
-        # B on Metal4 under the bottom plates on VCOMP and beside them under the VCOMP line
-        if {$type in {R K}} {
+        # B on Metal4 under the bottom plates on VCOMP and under the VCOMP line
+        # The shield stays within the Metal5 above it, because B in the gaps between units
+        # faces the top plates on GR.
+        if {$type eq "R"} {
             set xv [dict get $line $kb vcomp]
             set xb [dict get $line $kb b]
-            rect metal4 [expr {min($x, $xb - 0.5)}] [expr {$y1 - 1.2}] [expr {max($x + $plate, $xb + 0.5)}] [expr {$y2 + 1.2}]
+            rect metal4 $x $y1 [expr {$x + $plate}] $y2
+            if {$r > 0 && [lindex $array [expr {$r - 1}] $c] eq $type} {
+                rect metal4 [expr {$xm - 0.8}] [expr {$y2 - 0.1}] [expr {$xm + 0.8}] [expr {$y2 + 1.3}]
+            }
             if {$r == 2} {
-                rect metal4 [expr {min($xv, $xb) - 0.5}] [expr {$ydummy + 0.3}] [expr {max($xv, $xb) + 0.5}] $y1
+                set edge [expr {$xb > $xm ? $x + $plate - 0.5 : $x + 0.5}]
+                rect metal4 [expr {min($edge, $xb - 0.5)}] [expr {$yc - 0.9}] [expr {max($edge, $xb + 0.5)}] [expr {$yc + 0.9}]
+                rect metal4 [expr {$xv - 0.5}] [expr {$ydummy + 0.3}] [expr {$xv + 0.5}] [expr {$ylow + 3.4}]
+                rect metal4 [expr {$xb - 0.5}] [expr {$ydummy + 0.3}] [expr {$xb + 0.5}] [expr {$yc + 2.0}]
                 via 4 $xb [expr {$yc + 1.5}]
             }
         }
@@ -489,6 +556,14 @@ connect
 
 # Trunks on Metal4 join the tracks of a net across channels, each as near the middle of its pins
 # as the other verticals let it
+# Some are placed by hand. GR and GI run over their AZ dummies, between the array's B and VCOMP
+# drops, and no other trunk comes within 3 um of them (quiet). VCOMP runs at the left edge, away
+# from every net that moves, and B, the ramp, VIN and the first stage's outputs keep clear of all
+# three. A hand-placed trunk that meets another vertical stops the script.
+set fixed {gr 49.2 gi 55.2 vcomp 3.0 b 27.1 ramp 14.2 out3 32.8 out1 63.5 vin 66.6}
+set quiet {46.2 58.2}
+set first [dict filter $order script {net channels} {dict exists $fixed $net}]
+set order [dict merge $first $order]
 dict for {net channels} $order {
     if {[llength $channels] < 2} continue
     set xs {}
@@ -500,9 +575,14 @@ dict for {net channels} $order {
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
     set middle [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    for {set n 0} {$n < 400} {incr n} {
-        set xt [expr {round(($middle + ($n % 2 ? 1 : -1) * (($n + 1)/2) * $pitch) * 100) / 100.0}]
-        if {[free $net $xt $lo $hi]} break
+    if {[dict exists $fixed $net]} {
+        set xt [dict get $fixed $net]
+        if {![free $net $xt $lo $hi]} {error "trunk of $net at $xt is not free"}
+    } else {
+        for {set n 0} {$n < 400} {incr n} {
+            set xt [expr {round(($middle + ($n % 2 ? 1 : -1) * (($n + 1)/2) * $pitch) * 100) / 100.0}]
+            if {[free $net $xt $lo $hi]} break
+        }
     }
     vertical $net $xt $lo $hi
     foreach c $channels {
@@ -511,14 +591,23 @@ dict for {net channels} $order {
     }
 }
 
+# B's track runs on beside VCOMP's, so that B lies between VCOMP and the ramp over their whole length
+dict lappend reach sd.2/b {*}[dict get $reach sd.2/vcomp]
+
 # B on Metal2 under the VCOMP track of the array's channel
 set xs [dict get $reach sd.cap/vcomp]
 set yv [dict get $tracks sd.cap/vcomp]
 set yb [dict get $tracks sd.cap/b]
 set lo [tcl::mathfunc::min {*}$xs]
 set hi [tcl::mathfunc::max {*}$xs]
-rect metal2 [expr {$lo - 0.6}] [expr {$yb - 0.3}] [expr {$hi + 0.6}] [expr {$yv + 0.2}]
-foreach x [dict get $reach sd.cap/b] {if {$x > $lo && $x < $hi} {via 2 $x $yb}}
+# The strip stops short of GR, because its edge would face the GR track above VCOMP.
+set gaps [dict get $reach sd.cap/gr]
+set pieces [list [expr {$lo - 0.6}] [expr {[tcl::mathfunc::min {*}$gaps] - 1.0}] [expr {[tcl::mathfunc::max {*}$gaps] + 1.0}] [expr {$hi + 0.6}]]
+foreach {left right} $pieces {
+    if {$right - $left < 2.0} continue
+    rect metal2 $left [expr {$yb - 0.3}] $right [expr {$yv + 0.2}]
+    foreach x [dict get $reach sd.cap/b] {if {$x > $left + 0.3 && $x < $right - 0.3} {via 2 $x $yb}}
+}
 
 dict for {key xs} $reach {
     hwire metal3 [dict get $tracks $key] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.4
