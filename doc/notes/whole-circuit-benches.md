@@ -28,6 +28,56 @@ transient, 1.9 ns after cycle 0.5, where every column's FBSW, SADC1 and AZ close
 ("timestep too small" at VRT). The looser charge tolerance of the conversion bench (1e-13 C) passes
 that point, and the hold bench uses it too.
 
+## Boundary error from the fine trip
+
+A code resolves the input only to the quantiser's step, so a boundary conversion whose input
+lies a few hundredths of an LSB from a transition can read one LSB either way. The conversion
+bench therefore writes, for each conversion, the comparator's input difference V(GR) − V(GI),
+less its value at the instant AZ opens, at every fine sampling edge, together with the code and
+the edge that opened FBSW. measure/boundary.py interpolates where that difference crosses the
+comparator's threshold, which gives the input that the conversion resolved to a small fraction of
+an LSB, and adds the difference between the edge where SYNC took the trip and the first edge after
+the crossing, so a trip taken one edge early reads as one LSB.
+
+The threshold is not the auto-zeroed value itself. The comparator trips a little past it, by its
+offset after auto-zero and the overdrive that it needs within a cycle, and the first measure,
+which took the threshold at zero, read that as a whole LSB for every conversion whose crossing
+fell within it of the next edge. On the extracted slice at tt the comparator trips 0.31 mV past
+zero, two of the four conversions fell in that band, and the figure came out 1.24 LSB where the
+conversions themselves were within 0.25 LSB. Each conversion's trip brackets the threshold
+between the sample at the edge where SYNC took the trip and the one before it. The measure takes
+the middle of the part that every conversion of the run shares, and where they share none it
+takes the mid-scale conversion's bracket alone, so a trip that disagrees with the others still
+reads as about one LSB. An early trip that a common threshold explains gives the same codes as an
+offset, and it is read as one.
+
+| Run (`signoff sim signoff/adc.toml conversion`, tt) | Codes for x = 527.46, 980.45, 992.45, 1004.45 | Resolved x | boundary_error_lsb |
+|---|---|---|---|
+| schematic slice, working tree on top of commit 003e9f9 | 526, 980, 992, 1004 | 526.914, 980.425, 992.082, 1004.130 | 0.52 |
+| extracted slice, working tree on top of commit 0301c3d, threshold at zero | 530, 983, 994, 1006 | 530.724, 983.796, 994.472, 1006.571 | 1.24 |
+| the same run, threshold from the trips (−0.31 mV) | | 530.082, 983.147, 994.821, 1006.916 | 0.25 |
+
+The CI bench straddles the top coarse boundary (D1 = 30 and 31), where the decision is forced at
+edge 56 and the bus then rises by 1 V. `make boundaries` runs the middle boundary (x = 383.5,
+384.5, 385.5) at tt and the bottom one (x = 31.5, 32.5, 33.5) at ss_cold.
+
+## Operating points on the extracted slice
+
+On the extracted slice the conversion bench stopped at the first coarse step at 552 ns with
+"timestep too small", with the charge tolerance of 1e-13 C that had taken 40 % of the time points
+away on the schematic slice. With the default tolerance (1e-14 C) it runs through, in 9.1 minutes
+of CPU at tt (`signoff sim` at tt, working tree on top of commit 0301c3d). The ramp bench's
+operating point failed on the extracted slice with its 1 Tohm leak on every node, and converged
+with .ic on the slice's floating nodes instead.
+
+The short hold bench's operating point failed in 2 of 15 mismatch samples at tt with .ic on
+VCOMP alone, and converged with .ic on P, GI, GR and B as well, although those are driven through
+closed switches. At ss_hot one of its five runs then fell back to a transient operating point,
+which left the level shifter of SADC2 latched closed, so B sat on the bus through the coarse phase
+and the figure was 580 LSB off. The benches with level shifters and tap delays now hint each latch
+at the state of its input with .nodeset, and the hold bench stops with an error unless VCOMP sits
+on the bus before FBSW opens, B on VREF before SADC1 opens, and B on the bus at the reading.
+
 ## Numerical resolution of the hold bench
 
 The first hold bench held five levels on five columns through a whole conversion, and its held
