@@ -133,10 +133,12 @@ let vref_db = db(vref_loop)
 let vref_phase = 180/pi*cph(vref_loop)
 meas ac vref_ugf when vref_db=0 > /dev/null
 meas ac vref_phase_ugf find vref_phase when vref_db=0 > /dev/null
+meas ac loop_gain_db find ramp_db at=10 > /dev/null
 let phase_margin_deg = 180 + ramp_phase_ugf
 let ugf_mhz = ramp_ugf/1e6
 let vref_phase_margin_deg = 180 + vref_phase_ugf
 let vref_ugf_mhz = vref_ugf/1e6
+echo "loop_gain_db = $&loop_gain_db"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "vref_phase_margin_deg = $&vref_phase_margin_deg"

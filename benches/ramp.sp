@@ -21,8 +21,9 @@ vvin vin_source 0 1.5
 rvin vin_source vin 1k
 
 * Tap code from the sequencer on VDDL, edge N of the 50 MHz clock at 10 ns + N x 20 ns.
-* Auto-zero level, parking at edge 16, coarse levels 0 to 31 from edge 24, then single steps with
-* three cycles to settle each: parking to 0, 0 to 1, 1 to 2, 2 to 3, 3 to 4, 7 to 8, 15 to 16, 30 to 31.
+* Auto-zero level, parking at edge 16, coarse levels 0 to 31 from edge 24, the slew to fine level 0
+* at edge 56, parking at edge 60, then single steps with three cycles to settle each: parking to 0,
+* 0 to 1, 1 to 2, 2 to 3, 3 to 4, 7 to 8, 15 to 16, 30 to 31.
 vtap0 tap0_logic 0 pwl(0n {vdd_logic} 330n {vdd_logic} 330.2n 0 510n 0 510.2n {vdd_logic} 550n {vdd_logic}
 + 550.2n 0 590n 0 590.2n {vdd_logic} 630n {vdd_logic} 630.2n 0 670n 0 670.2n {vdd_logic} 710n {vdd_logic}
 + 710.2n 0 750n 0 750.2n {vdd_logic} 790n {vdd_logic} 790.2n 0 830n 0 830.2n {vdd_logic} 870n {vdd_logic}
@@ -36,10 +37,10 @@ vtap2 tap2_logic 0 pwl(0n 0 570n 0 570.2n {vdd_logic} 730n {vdd_logic} 730.2n 0 
 + 1050n {vdd_logic} 1050.2n 0 1510n 0 1510.2n {vdd_logic} 1690n {vdd_logic} 1690.2n 0)
 vtap3 tap3_logic 0 pwl(0n {vdd_logic} 330n {vdd_logic} 330.2n 0 650n 0 650.2n {vdd_logic} 970n {vdd_logic}
 + 970.2n 0 1630n 0 1630.2n {vdd_logic} 1810n {vdd_logic} 1810.2n 0)
-vtap4 tap4_logic 0 pwl(0n 0 810n 0 810.2n {vdd_logic} 1210n {vdd_logic} 1210.2n 0 1750n 0 1750.2n {vdd_logic})
+vtap4 tap4_logic 0 pwl(0n 0 810n 0 810.2n {vdd_logic} 1130n {vdd_logic} 1130.2n 0 1750n 0 1750.2n {vdd_logic})
 vtap5 tap5_logic 0 pwl(0n 0 330n 0 330.2n {vdd_logic} 490n {vdd_logic} 490.2n 0 1210n 0 1210.2n {vdd_logic}
 + 1270n {vdd_logic} 1270.2n 0)
-vtap6 tap6_logic 0 0
+vtap6 tap6_logic 0 pwl(0n 0 1130n 0 1130.2n {vdd_logic} 1210n {vdd_logic} 1210.2n 0)
 
 * tap delay of each select bit, which also shifts it to VDDA, and the select lines' wire estimates
 rtap0 tap0_logic tap0_in 200
@@ -72,9 +73,11 @@ cw_tap6 tap6 0 60f
 cw_tap6_b tap6_b 0 60f
 
 * Slice switches at VDDA, as in a conversion: FBSW closes at edge 0.5, opens 1.5 ns after edge 45
-* (the trip sampled by SYNC, through its level shifter) and closes again at edge 57.5 for the single steps.
-vfbsw fbsw_drive 0 pwl(0n 0 20n 0 20.2n {vdd} 911.5n {vdd} 911.7n 0 1160n 0 1160.2n {vdd})
-vfbsw_b fbsw_b_drive 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 911.5n 0 911.7n {vdd} 1160n {vdd} 1160.2n 0)
+* (the trip sampled by SYNC, through its level shifter) and stays open over the slew at edge 56.
+* It closes again 2 ns after edge 60, once VREF has been read where SADC1 would open, for the
+* single steps. SADC1 stays closed, since VREF up to that instant does not depend on it.
+vfbsw fbsw_drive 0 pwl(0n 0 20n 0 20.2n {vdd} 911.5n {vdd} 911.7n 0 1212n 0 1212.2n {vdd})
+vfbsw_b fbsw_b_drive 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 911.5n 0 911.7n {vdd} 1212n {vdd} 1212.2n 0)
 vms ms_drive 0 pwl(0n {vdd} 330n {vdd} 330.2n 0)
 vms_b ms_b_drive 0 pwl(0n 0 330n 0 330.2n {vdd})
 vmr mr_drive 0 pwl(0n 0 350n 0 350.2n {vdd})
@@ -112,7 +115,7 @@ ccmp cmp 0 5f
 .csparam supply={vdd}
 
 .control
-save v(xslice.vcomp) v(ramp) v(vref) v(vreftap) v(tap5)
+save v(xslice.vcomp) v(ramp) v(vref) v(vreftap) v(tap5) v(vrt) v(vrb)
 tran 0.05n 1930n 0 0.2n
 
 * A failed operating point falls back to a transient one, which leaves the slow offset loop of the
@@ -162,6 +165,47 @@ end
 let vref_spread_lsb = highest - lowest
 echo "vref_droop_lsb = $&vref_droop_lsb"
 echo "vref_spread_lsb = $&vref_spread_lsb"
+
+* Settled coarse levels just before the next edge, against the taps of an ideal string between
+* the VRT and VRB pins
+let highest = -1e3
+let lowest = 1e3
+let level = 0
+while level < 32
+  let sample_time = 10n + (25 + level)*20n - 0.1n
+  let bus_sample = -1e3
+  let top_sample = -1e3
+  let bottom_sample = -1e3
+  meas tran bus_sample find v(ramp) at=$&sample_time > /dev/null
+  meas tran top_sample find v(vrt) at=$&sample_time > /dev/null
+  meas tran bottom_sample find v(vrb) at=$&sample_time > /dev/null
+  if bus_sample < 0 | top_sample < 0 | bottom_sample < 0
+    echo "error: no bus sample at coarse level $&level"
+    quit 1
+  end
+  let ideal = bottom_sample + (31 - level)*(top_sample - bottom_sample)/33
+  let level_error = (bus_sample - ideal)*1024
+  echo "coarse level $&level: bus off its ideal tap by $&level_error LSB"
+  if level_error > highest
+    let highest = level_error
+  end
+  if level_error < lowest
+    let lowest = level_error
+  end
+  let level = level + 1
+end
+let level_spread_lsb = highest - lowest
+echo "level_spread_lsb = $&level_spread_lsb"
+
+* VREF where SADC1 opens, 1.5 ns after edge 60, after the slew from level 31 to fine level 0
+let vref_open = -1e3
+meas tran vref_open find v(vref) at=1211.5n > /dev/null
+if vref_open < 0
+  echo "error: no VREF sample where SADC1 opens"
+  quit 1
+end
+let vref_recovery_lsb = abs(vref_open - vref_quiet)*1024
+echo "vref_recovery_lsb = $&vref_recovery_lsb"
 
 * Settling after each single step, from the clock edge to the last 0.5 LSB crossing, on the bus
 * and behind FBSW on VCOMP

@@ -6,27 +6,38 @@
 xmn_bias pbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp_bias pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* tail, 24 times the reference for 120 uA
-xmp_tail tail pbias vdda vdda sg13_hv_pmos w=96u l=1u ng=6 as=21.76p ad=16.32p ps=130.7u pd=98.04u
+* tail, 32 times the reference for 160 uA
+xmp_tail tail pbias vdda vdda sg13_hv_pmos w=128u l=1u ng=8 as=27.2p ad=21.76p ps=163.4u pd=130.7u
 
-* input pair, 120 um2 each for the offset budget without loading the tap tree much,
-* with the body on the tail for headroom at 1.53 V
-xmp_inn mirror inn tail tail sg13_hv_pmos w=120u l=1u ng=8 as=25.5p ad=20.4p ps=153.4u pd=122.7u
-xmp_inp first inp tail tail sg13_hv_pmos w=120u l=1u ng=8 as=25.5p ad=20.4p ps=153.4u pd=122.7u
+* Input pair, 120 um2 a side, with the body on the tail so that the well follows the input
+* and the tap tree does not charge it. Each side is four instances, because the kit draws
+* one length error per instance and the 1 um pair is sensitive to it.
+xmp_inn1 mirror inn tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inn2 mirror inn tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inn3 mirror inn tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inn4 mirror inn tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inp1 first inp tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inp2 first inp tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inp3 first inp tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xmp_inp4 first inp tail tail sg13_hv_pmos w=30u l=1u ng=2 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* mirror load, 3 um long and strongly inverted so that its share of the offset stays small.
-* A longer mirror would pull its pole down toward the crossover.
-xmn_diode mirror mirror vss vss sg13_hv_nmos w=24u l=3u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
-xmn_mirror first mirror vss vss sg13_hv_nmos w=24u l=3u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
+* Mirror load, 80u x 3u. It is wide so that its gate sits near 0.9 V, which leaves the pair
+* enough drain voltage at the 0.5 V bus level. A narrower mirror drops the pair out of
+* saturation there and bends the lowest levels by up to 1 LSB.
+* The output side is 0.45 % wider. The output stage holds first about 0.13 V below mirror,
+* and the extra width cancels the systematic offset of -0.55 mV that this leaves.
+xmn_diode mirror mirror vss vss sg13_hv_nmos w=80u l=3u ng=4 as=20.4p ad=13.6p ps=122u pd=81.36u
+xmn_mirror first mirror vss vss sg13_hv_nmos w=80.36u l=3u ng=4 as=20.49p ad=13.66p ps=122.5u pd=81.72u
 
-* output stage, 100 times the reference for 500 uA and about 5.5 mS
-xmp_load out pbias vdda vdda sg13_hv_pmos w=400u l=1u ng=20 as=74.8p ad=68p ps=447.5u pd=406.8u
-xmn_out out first vss vss sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u
+* output stage, 150 times the reference for 780 uA and about 9 mS
+xmp_load out pbias vdda vdda sg13_hv_pmos w=600u l=1u ng=30 as=108.8p ad=102p ps=650.9u pd=610.2u
+xmn_out out first vss vss sg13_hv_nmos w=300u l=0.45u ng=30 as=54.4p ad=51p ps=330.9u pd=310.2u
 
-* Miller compensation, 1.2 pF and 2.3 kohm. The margin is least at ff_hot, where it keeps
-* 60 degrees into 5 pF and one column. The bottom plate is on the low-impedance output.
-xr_null first miller vss rppd w=2u l=17.5u
-xc_miller miller out cap_cmim w=28u l=28u
+* Miller compensation, 1.35 pF and 1.6 kohm. The zero sits near the output pole. A larger
+* resistor lifts the crossover and the margin but leaves a closed-loop doublet whose tail
+* costs several ns of settling.
+xr_null first miller vss rppd w=2u l=12.1u
+xc_miller miller out cap_cmim w=30u l=30u
 
 * wire estimates
 cw_first first vss 10f

@@ -2,12 +2,16 @@
 """Write the ramp string netlist: rppd divider, coarse and fine taps, two Gray-coded tap trees."""
 
 import argparse
+import random
+import statistics
 import sys
 
 # rppd model at the typical corner, resistance of one device in ohms with w and l in um
 SHEET_OHMS = 260.0
 HEAD_OHM_UM = 35.0
 WIDTH_OFFSET_UM = 0.012
+# local sheet mismatch of rppd, sigma of a device of area A is this over sqrt(A in um2)
+SHEET_MISMATCH_PERCENT_UM = 1.5
 
 COARSE_UNITS = 30
 FINE_UNITS = 93
@@ -18,14 +22,17 @@ VREF_FINE_NODE = 31
 PARKING_FINE_NODE = 62
 GRID_UM = 0.005
 REFERENCE_VOLTS = 1.03125
-SHEET_MISMATCH_PERCENT_UM = 1.5
+LSB_PER_COARSE_UNIT = 32
+HELD_LEVELS = (0, 7, 16, 24, 31)
 
 # hv MOS diffusion extents, as in the kit's own defaults
 END_DIFFUSION_UM = 0.34
 
-# wire estimate: tap pitch along the string, local wiring and capacitance per length
-COARSE_PITCH_UM = 4.0
-FINE_PITCH_UM = 3.0
+# Wire estimate: tap pitch along the tree, local wiring and capacitance per length. The coarse
+# units sit in two rows on either side of the tree (16 um a unit along it) and the fine units in
+# two stacks (3.5 um a unit).
+COARSE_PITCH_UM = 16.0
+FINE_PITCH_UM = 3.5
 LOCAL_WIRE_UM = 10.0
 WIRE_FF_PER_UM = 0.15
 SEL_WIRE_FF = 30.0
@@ -43,9 +50,9 @@ def rppd_ohms(width, length):
     return SHEET_OHMS * length / (width + WIDTH_OFFSET_UM) + 2.0 * HEAD_OHM_UM / width
 
 
-def fine_width(coarse_width, length):
+def fine_width(coarse_width, length, segments):
     """Width whose rppd resistance is exactly 1/31 of the coarse unit, by bisection."""
-    target = rppd_ohms(coarse_width, length) / FINE_PER_COARSE
+    target = segments * rppd_ohms(coarse_width, length) / FINE_PER_COARSE
     low, high = coarse_width, 100.0 * FINE_PER_COARSE * coarse_width
     for _ in range(200):
         middle = 0.5 * (low + high)
@@ -56,8 +63,37 @@ def fine_width(coarse_width, length):
     return round(0.5 * (low + high) / GRID_UM) * GRID_UM
 
 
+def level_spread(coarse_sigma, fine_sigma, draws, seed=1):
+    """Spread of the held levels from unit mismatch alone, in LSB: mean, sigma, mean + 3 sigma.
+
+    Every unit of the string gets an independent Gaussian error, each draw gives the five held
+    levels against their ideal taps, and the spread is the largest minus the smallest of them.
+    """
+    generator = random.Random(seed)
+    spreads = []
+    for _ in range(draws):
+        units = [1.0 + generator.gauss(0.0, coarse_sigma) for _ in range(COARSE_UNITS)]
+        units += [(1.0 + generator.gauss(0.0, fine_sigma)) / FINE_PER_COARSE for _ in range(FINE_UNITS)]
+        total = sum(units)
+        errors = []
+        for level in HELD_LEVELS:
+            below = COARSE_UNITS + VREF_FINE_NODE if level == 0 else 31 - level
+            ideal = (31 - level) / (COARSE_UNITS + FINE_UNITS / FINE_PER_COARSE)
+            errors.append(LSB_PER_COARSE_UNIT * (COARSE_UNITS + FINE_UNITS / FINE_PER_COARSE)
+                          * (sum(units[:below]) / total - ideal))
+        spreads.append(max(errors) - min(errors))
+    mean = statistics.fmean(spreads)
+    sigma = statistics.pstdev(spreads)
+    return mean, sigma, mean + 3.0 * sigma
+
+
 def fmt(value):
     return f"{value:.4g}"
+
+
+def fmt_grid(value):
+    """A drawn size on the 5 nm grid, with every digit that the grid needs."""
+    return f"{round(value / GRID_UM) * GRID_UM:.3f}".rstrip("0").rstrip(".")
 
 
 def mos(name, drain, gate, source, width, length):
@@ -109,7 +145,8 @@ def tree(prefix, leaves, widths, length):
     """Binary tree decoding bit k at level k + 1, so that a Gray step moves one switch pair.
 
     A node at level k is named by the address bits above it (bits k to 5). Switches whose
-    subtree holds no leaf are left out.
+    subtree holds no leaf are left out. Each switch is placed at the middle of the string
+    stretch that its subtree covers, so a node's wire runs between its two child switches.
     """
     lines = []
     loads = []
@@ -120,42 +157,59 @@ def tree(prefix, leaves, widths, length):
             spots = [position(node) for address, node in leaves.items() if address >> level == parent]
             if not spots:
                 continue
+            centres = []
             for value in (0, 1):
                 child = (parent << 1) | value
                 if not any(address >> bit == child for address in leaves):
                     continue
+                child_spots = [position(node) for address, node in leaves.items() if address >> bit == child]
+                centres.append(0.5 * (max(child_spots) + min(child_spots)))
                 child_node = leaves[child] if level == 1 else f"{prefix}{level - 1}_{child}"
                 gate = f"tap{bit}" if value else f"tap{bit}_b"
                 lines.append(mos(f"x{prefix}{level}_{child}", parent_node, gate, child_node,
                                  widths[bit], length))
-            wire = WIRE_FF_PER_UM * (max(spots) - min(spots) + LOCAL_WIRE_UM)
+            wire = WIRE_FF_PER_UM * (max(centres) - min(centres) + LOCAL_WIRE_UM)
             loads.append(f"cw_{parent_node} {parent_node} vss {fmt(wire)}f")
     return lines, loads
 
 
+def unit_sigmas(args, width_fine):
+    """Relative sigma of a coarse unit and of a fine unit from the sheet mismatch."""
+    coarse = SHEET_MISMATCH_PERCENT_UM / 100.0 / (args.segments * args.width * args.length) ** 0.5
+    fine = SHEET_MISMATCH_PERCENT_UM / 100.0 / (width_fine * args.length) ** 0.5
+    return coarse, fine
+
+
 def netlist(args):
-    coarse_ohms = rppd_ohms(args.width, args.length)
-    width_fine = fine_width(args.width, args.length)
+    coarse_ohms = args.segments * rppd_ohms(args.width, args.length)
+    width_fine = fine_width(args.width, args.length, args.segments)
     ratio = coarse_ohms / rppd_ohms(width_fine, args.length)
     widths = args.switch_widths
     current_ua = 1e6 * REFERENCE_VOLTS / (coarse_ohms * (COARSE_UNITS + FINE_UNITS / FINE_PER_COARSE))
-    mismatch = SHEET_MISMATCH_PERCENT_UM / (args.width * args.length) ** 0.5
+    coarse_sigma, _ = unit_sigmas(args, width_fine)
     out = [f"* Ramp string and tap trees, generated by cells/ramp_string.py; edit the generator, not this file",
            f"* coarse unit {fmt(coarse_ohms)} ohm, fine unit ratio {ratio:.6f}",
            f".subckt ramp_string {' '.join(PORTS)}",
            "",
-           f"* coarse units, {fmt(args.width)}u x {fmt(args.length)}u for {current_ua:.0f} uA and "
-           f"{mismatch:.2f} % unit mismatch",
+           f"* coarse units of {args.segments} segments {fmt(args.width)}u x {fmt(args.length)}u in series, "
+           f"for {current_ua:.0f} uA and {100 * coarse_sigma:.3f} % unit mismatch.",
+           "* Every device of the string has the same length, so the heads take the same share of every",
+           "* unit and the fine-to-coarse ratio holds over the resistor corners and temperature.",
            ]
     for index in range(COARSE_UNITS):
-        out.append(f"xrc{index} {string_node('coarse', index)} {string_node('coarse', index + 1)} vss "
-                   f"rppd w={fmt(args.width)}u l={fmt(args.length)}u")
+        nodes = [string_node('coarse', index)]
+        nodes += [f"coarse{index}_{segment}" for segment in range(1, args.segments)]
+        nodes.append(string_node('coarse', index + 1))
+        for segment in range(args.segments):
+            out.append(f"xrc{index}_{segment} {nodes[segment]} {nodes[segment + 1]} vss "
+                       f"rppd w={fmt(args.width)}u l={fmt(args.length)}u")
     out += ["",
-            "* fine units, same length and a width solved in the rppd model for exactly 1/31 of a coarse unit",
+            "* fine units, one segment long, with a width solved in the rppd model for exactly 1/31",
+            "* of a coarse unit",
             ]
     for index in range(FINE_UNITS):
         out.append(f"xrf{index} {string_node('fine', index)} {string_node('fine', index + 1)} vss "
-                   f"rppd w={fmt(width_fine)}u l={fmt(args.length)}u")
+                   f"rppd w={fmt_grid(width_fine)}u l={fmt(args.length)}u")
 
     out += ["",
             "* coarse tree; the leaves stay narrow because one select line drives 49 of them across both",
@@ -197,12 +251,16 @@ def main(argv=None):
     # The string current also flows through the output impedance of the reference that drives vrt
     # and vrb, and that drop compresses every level toward mid-range. With 5 ohm at each pin, each
     # 100 uA costs about 0.9 LSB between level 0 and level 31, so the default stays near 100 uA.
-    parser.add_argument("--width", type=positive, default=2.0, help="coarse unit width in um")
-    parser.add_argument("--length", type=positive, default=2.2, help="unit length in um")
+    parser.add_argument("--width", type=positive, default=30.0, help="coarse segment width in um")
+    parser.add_argument("--length", type=positive, default=5.0, help="segment length in um")
+    parser.add_argument("--segments", type=int, default=6, help="segments in series per coarse unit")
     parser.add_argument("--switch-widths", type=positive, nargs=TREE_BITS + 1,
                         default=[2.0, 3.0, 4.0, 5.0, 5.0, 6.0, 8.0],
                         help="switch width in um for tap bits 0 to 6")
     parser.add_argument("--switch-length", type=positive, default=0.45, help="switch length in um")
+    parser.add_argument("--spread", type=int, metavar="DRAWS",
+                        help="print the spread of the held levels from unit mismatch over DRAWS draws, "
+                             "and write no netlist")
     args = parser.parse_args(argv)
     if args.width < 0.5 or args.length < 0.5:
         parser.error("rppd units need a width and a length of 0.5 um or more")
@@ -210,6 +268,18 @@ def main(argv=None):
         parser.error("sg13_hv_nmos needs a length of 0.45 um or more")
     if min(args.switch_widths) < 0.3:
         parser.error("sg13_hv_nmos needs a width of 0.3 um or more")
+    if args.segments < 1:
+        parser.error("a coarse unit needs one segment or more")
+    if args.spread is not None:
+        if args.spread < 2:
+            parser.error("the spread needs two draws or more")
+        coarse_sigma, fine_sigma = unit_sigmas(args, fine_width(args.width, args.length, args.segments))
+        mean, sigma, three_sigma = level_spread(coarse_sigma, fine_sigma, args.spread)
+        print(f"coarse unit sigma {100 * coarse_sigma:.4f} % ({LSB_PER_COARSE_UNIT * coarse_sigma:.4f} LSB), "
+              f"fine unit sigma {100 * fine_sigma:.4f} %")
+        print(f"held levels {', '.join(map(str, HELD_LEVELS))} over {args.spread} draws: spread mean "
+              f"{mean:.4f} LSB, sigma {sigma:.4f} LSB, mean + 3 sigma {three_sigma:.4f} LSB")
+        return 0
     text = netlist(args)
     if args.output == "-":
         sys.stdout.write(text)

@@ -14,9 +14,9 @@ xmn_qb q_b in vss vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68
 xmp_q q q_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_qb q_b q vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* delay RC, 75 kohm into 20 fF of cmim and the driver gates on each side
-xr_q q slow vss rppd w=0.5u l=36u b=3
-xr_qb q_b slow_b vss rppd w=0.5u l=36u b=3
+* delay RC, 50 kohm into 20 fF of cmim and the driver gates on each side
+xr_q q slow vss rppd w=0.5u l=24u b=3
+xr_qb q_b slow_b vss rppd w=0.5u l=24u b=3
 * The caps go to the output of the opposite driver instead of vss. Both outputs are
 * static while slow and slow_b ramp, and whichever driver trips first pushes the other
 * RC node past its trip point. Two drivers on two separate RC edges would otherwise
@@ -25,9 +25,11 @@ xr_qb q_b slow_b vss rppd w=0.5u l=36u b=3
 xc_q slow out cap_cmim w=3.7u l=3.7u
 xc_qb slow_b out_b cap_cmim w=3.7u l=3.7u
 
-* select-line drivers, 3u/6u for 0.75 ns edges at tt into 100 fF of tree gates and wire
-xmn_out out slow_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp_out out slow_b vdda vdda sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmn_outb out_b slow vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp_outb out_b slow vdda vdda sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Select-line drivers, 6u/12u for edges near 0.4 ns at tt into 100 fF of tree gates and wire.
+* A tree switch near the top of the string turns on only when its gate is within a threshold
+* of VDDA, so the rising edge sets when the new tap reaches the buffer.
+xmn_out out slow_b vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmp_out out slow_b vdda vdda sg13_hv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn_outb out_b slow vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmp_outb out_b slow vdda vdda sg13_hv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends tap_delay

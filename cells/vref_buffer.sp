@@ -9,15 +9,16 @@ xmp_bias pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=
 * offset loop tail, 1/40 of the reference (0.125 uA) to hold the loop near 10 kHz
 xmp_tail tail pbias vdda vdda sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, weakly inverted, 600 um2 each, so that this buffer takes under a third of the
+* input pair, weakly inverted, 1200 um2 each, so that this buffer takes about a tenth of the
 * offset budget and the ramp buffer keeps the rest. Its gate sits on the fine section of the
 * string, where the tap impedance is lowest.
-xmp_inp mirror inp tail tail sg13_hv_pmos w=60u l=10u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-xmp_inn gate inn tail tail sg13_hv_pmos w=60u l=10u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+xmp_inp mirror inp tail tail sg13_hv_pmos w=120u l=10u ng=12 as=23.8p ad=20.4p ps=153.4u pd=132.7u
+xmp_inn gate inn tail tail sg13_hv_pmos w=120u l=10u ng=12 as=23.8p ad=20.4p ps=153.4u pd=132.7u
 
-* mirror load, 80 um long so that its gm and its share of the offset stay small
-xmn_diode mirror mirror vss vss sg13_hv_nmos w=4u l=80u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn_mirror gate mirror vss vss sg13_hv_nmos w=4u l=80u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Mirror load, 80 um long so that its gm and its share of the offset stay small. Its pole
+* sits near 50 kHz, five times the offset loop's crossover.
+xmn_diode mirror mirror vss vss sg13_hv_nmos w=8u l=80u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.34u
+xmn_mirror gate mirror vss vss sg13_hv_nmos w=8u l=80u ng=2 as=2.72p ad=1.36p ps=16.68u pd=8.34u
 
 * 20 pF integrator. The offset loop must be far slower than a coarse ramp (640 ns), or it
 * would chase the follower's droop during the ramp and spread the held levels.
