@@ -9,7 +9,9 @@ xmf ramp fbsw_gate vcomp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps
 * The dummy turns off after FBSW, so its whole channel charge lands on vcomp. That charge falls
 * as the held level rises, which cancels the level dependence of FBSW's gate overlap and of the
 * feedthrough of the bus after opening. A dummy that turns on instead adds to both.
-xmfd vcomp late_b vcomp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Sized on the extracted slice, where the bus barely reaches vcomp: 1 um left the held level
+* falling by 0.75 LSB from level 0 to level 31.
+xmfd vcomp late_b vcomp vss sg13_hv_nmos w=0.2u l=0.45u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * returns the negative charge of FBSW and the dummy, about 11 LSB on CH
 xccomp vcomp late cap_cmim w=1.14u l=2.15u
 * Both act only once FBSW is off at every level, so the whole charge stays on vcomp.

@@ -6,29 +6,32 @@ set comparator {
     xmnb  {2    2    1}
     xmpb  {2.5  1    1}
     xmpt  {22.5 1    9}
-    pair  {16   0.75 4}
-    mirror {4   0.45 4}
+    pair  {24   0.4  4}
+    mirror {3   0.45 4}
     xmaz  {0.6  0.45 1}
     xmdz  {0.3  0.45 1}
-    xmn5  {0.9  0.45 1}
-    xmp5  {2.5  1    1}
-    xmn6  {0.6  0.45 1}
-    xmp6  {1.5  0.4  1}
+    xmn5  {1.45 0.45 2}
+    xmp5  {5    1    2}
+    xmn6  {2    0.45 1}
+    xmp6  {1    0.4  1}
 }
 
 # Capacitor array, top row first
 # H is CH, R is CR and S is CS. T is the spare site of the CH trim, which may run on into the
-# site above it (U). P is a dummy on P, V a dummy on VSS and D a pair of plates without a MIM
+# site above it (U). P is a dummy on P, C a dummy on VCOMP and D a pair of plates without a MIM
 # on B. The units of a column are joined plate to plate, and the lowest one takes both plates
 # down the channels beside the column.
+# C sits above CR as P sits above CS, so that GR and GI face their own bottom-plate nets there.
+# A dummy on VSS in its place loaded GR with 0.7 fF more than GI, and every fF of difference
+# tilts the coarse decision by about 1 LSB over the input range.
 set unit 11.49
 set trim {11.49 25.38}
 set array {
-    {D H R S P V D U}
+    {D H R S P C D U}
     {D H R S S R H T}
     {H H R S S R H H}
 }
-set plates {H {vcomp b} T {vcomp b} U {vcomp b} R {gr vcomp} S {gi p} P {p p} D {b b} V {vss vss}}
+set plates {H {vcomp b} T {vcomp b} U {vcomp b} R {gr vcomp} S {gi p} P {p p} C {vcomp vcomp} D {b b}}
 # channels that take each column's bottom and top plate down, and the lines of each channel,
 # left to right, with a free place between GR and GI
 set drops {{1 1} {2 2} {2 3} {3 3} {5 5} {6 5} {6 6} {7 7}}
@@ -36,11 +39,14 @@ set lines {1 {b vcomp} 2 {b vcomp} 3 {gr - gi p} 5 {p gi - gr} 6 {vcomp b} 7 {vc
 
 # Track order where it matters
 # VCOMP lies between B and GR, away from the ramp. GR and GI keep off B, the first stage's
-# outputs and each other, and GI sits beside P as GR does beside VCOMP.
+# outputs and each other, and GI sits beside P as GR does beside VCOMP. out1 and out2 take the
+# tracks next to the comparator row, because each fF on them costs about 0.06 LSB of decision
+# error, and the second stage has out2 on its middle strip for the same reason.
 set orders {
     sd.2 {vss late vdda ramp vref out3 out1 vin p b vcomp gr gi}
-    gate.1 {nbias - gr - gi - pb vss out3 out1 out2 fbsw_b late_b}
+    gate.1 {out2 out1 gr - gi - pb nbias vss out3 fbsw_b late_b}
     sd.cap {gi p vss b vcomp gr}
+    sd.1 {pb vss vdda tail out3 late vddl cmp out2 late_b out1}
 }
 
 set pitch 0.8
@@ -169,8 +175,10 @@ proc quad {name type size da ga db gb source body x y} {
         lassign [centre $name/G0] xg yg
         set step [expr {[lindex [centre $name/S1] 0] - $xd}]
         set xe [expr {$xd + (2*$ng + 2)*$step}]
-        rect metal2 [expr {$xd - 0.1}] [expr {$yd - 0.15}] [expr {$xd + 0.5}] [expr {$yg + 0.145}]
-        rect metal2 [expr {$xe - 0.5}] [expr {$yd - 0.15}] [expr {$xe + 0.1}] [expr {$yg + 0.145}]
+        foreach {xs xgate} [list $xd $xg $xe [expr {$xe - $step/2}]] {
+            rect metal2 [expr {$xs - 0.1}] [expr {$yd - 0.15}] [expr {$xs + 0.1}] [expr {$yg + 0.145}]
+            rect metal2 $xs [expr {$yg - 0.3}] $xgate [expr {$yg + 0.145}]
+        }
     }
     return $width
 }
@@ -241,10 +249,10 @@ set rows [subst {
         {fet xmnb hv_nmos [comparator xmnb] pb nbias vss vss}
         {fet xmpb hv_pmos [comparator xmpb] pb pb vdda vdda}
         {fet xmpt hv_pmos [comparator xmpt] tail pb vdda vdda}
-        {quad xpair hv_pmos {[comparator pair]} out1 gi out3 gr tail tail}
+        {quad xpair hv_pmos {[comparator pair]} out1 gi out3 gr tail vdda}
         {quad xmirror hv_nmos {[comparator mirror]} out1 out3 out3 out3 vss vss}
-        {fet xmn5 hv_nmos [comparator xmn5] out2 out1 vss vss}
-        {fet xmp5 hv_pmos [comparator xmp5] out2 pb vdda vdda}
+        {fet xmn5 hv_nmos [comparator xmn5] vss out1 out2 vss}
+        {fet xmp5 hv_pmos [comparator xmp5] vdda pb out2 vdda}
         {fet xmn6 hv_nmos [comparator xmn6] cmp out2 vss vss}
         {fet xmp6 hv_pmos [comparator xmp6] cmp out2 vddl vddl}
         {fet xml1n hv_nmos 0.5 0.45 1 late_b fbsw_b vss vss}
@@ -254,7 +262,7 @@ set rows [subst {
     }
     {
         {fet xmf hv_nmos 4 0.45 1 vcomp fbsw_gate ramp vss}
-        {fet xmfd hv_nmos 1 0.45 1 vcomp late_b vcomp vss}
+        {fet xmfd hv_nmos 0.2 0.45 1 vcomp late_b vcomp vss}
         {cmim xccomp 1.14 2.15 vcomp late}
         {fet xms2n hv_nmos 2 0.45 1 b sadc2 ramp vss}
         {fet xms2p hv_pmos 4 0.4 1 b sadc2_b ramp vdda}
@@ -407,7 +415,7 @@ dict for {k nets} $line {
 }
 
 # Units
-# TopVia1 in a channel gap takes P's top plate to its bottom one
+# TopVia1 in a channel gap takes a dummy's top plate to its bottom one
 proc jumper {xfrom xv y xplate} {
     rect metal6 $xfrom [expr {$y - 0.82}] [expr {$xv + 0.82}] [expr {$y + 0.82}]
     rect metal5 [expr {$xv - 0.41}] [expr {$y - 1.0}] $xplate [expr {$y + 1.0}]
@@ -447,12 +455,7 @@ foreach types $array {
                 magic::gencell sg13g2::cap_cmim x$type$r$c w $unit l $unit
             }
         }
-        # V is tied to the VSS dummy above it
-        if {$type eq "V"} {
-            rect metal5 [expr {$xm - 1.0}] [expr {$y2 - 0.5}] [expr {$xm + 1.0}] [expr {$ytop + 0.5}]
-            rect metal6 [expr {$xm - 1.0}] $yc [expr {$xm + 1.0}] [expr {$ytop + 1.0}]
-        }
-        if {$type eq "P"} {
+        if {$type in {P C}} {
             jumper $xm $xgap($kb) [expr {$yc + 2.8}] [expr {$kb > $c ? $x + $plate - 0.5 : $x + 0.5}]
         }
 
@@ -478,11 +481,11 @@ foreach types $array {
         # B on Metal4 under the bottom plates on VCOMP and under the VCOMP line
         # The shield stays within the Metal5 above it, because B in the gaps between units
         # faces the top plates on GR.
-        if {$type eq "R"} {
+        if {$type in {R C}} {
             set xv [dict get $line $kb vcomp]
             set xb [dict get $line $kb b]
             rect metal4 $x $y1 [expr {$x + $plate}] $y2
-            if {$r > 0 && [lindex $array [expr {$r - 1}] $c] eq $type} {
+            if {$r > 0 && [lindex $array [expr {$r - 1}] $c] in {R C}} {
                 rect metal4 [expr {$xm - 0.8}] [expr {$y2 - 0.1}] [expr {$xm + 0.8}] [expr {$y2 + 1.3}]
             }
             if {$r == 2} {
@@ -560,7 +563,7 @@ connect
 # drops, and no other trunk comes within 3 um of them (quiet). VCOMP runs at the left edge, away
 # from every net that moves, and B, the ramp, VIN and the first stage's outputs keep clear of all
 # three. A hand-placed trunk that meets another vertical stops the script.
-set fixed {gr 49.2 gi 55.2 vcomp 3.0 b 27.1 ramp 14.2 out3 32.8 out1 63.5 vin 66.6}
+set fixed {gr 49.2 gi 55.2 vcomp 3.0 b 27.1 ramp 14.2 out3 32.8 out1 62.3 vin 66.6}
 set quiet {46.2 58.2}
 set first [dict filter $order script {net channels} {dict exists $fixed $net}]
 set order [dict merge $first $order]

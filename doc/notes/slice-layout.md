@@ -4,13 +4,34 @@ The slice is drawn by one Magic Tcl script, layout/slice.tcl, from the kit's own
 
 ![Slice layout](../slice_layout.png)
 
-The picture is made by layout/render.py from the built GDS (`klayout -zz -r layout/render.py`). The slice is 166 um by 176 um, 29,194 um2 (slice.area_um2).
+The picture is made by layout/render.py from the built GDS (`klayout -zz -r layout/render.py`). The slice is 169 um by 176 um, 29,643 um2 (slice.area_um2).
 
 ## Wiring
 
 Every transistor has its own guard ring, tied to its body, so wells and substrate ties need no further thought. Gates come out at the top of a row and strips and rings at the bottom, each on a Metal2 stub to a Metal3 track of its net in the channel above or below the row. A net that appears in more than one channel gets one Metal4 trunk, placed as near the middle of its pins as the other Metal4 verticals allow. The array's plates come down on Metal5 lines and Metal4 drops into a channel of their own below the array.
 
-Track order is set by hand where it matters. VCOMP and GR run beside B, the ramp or each other, and GR and GI are kept a track apart. The VCOMP track below the array lies over a Metal2 strip on B.
+Track order is set by hand where it matters. VCOMP runs between B and GR and away from the ramp, GR and GI are kept a track apart and off B and the first stage's outputs, and GI sits beside P as GR sits beside VCOMP. The VCOMP track below the array lies over a Metal2 strip on B, which stops short of the GR drops. A few trunks are placed by hand: GR and GI over their AZ dummies with no other trunk within 3 um, VCOMP at the left edge, and B, the ramp, VIN and the first stage's outputs clear of all three. In the channels of the comparator row, out1 and out2 take the tracks next to the row.
+
+The switches on the quiet nets are drawn with short contacts and single vias (xmf, the pair, xmaz1 and xmaz2), so that their drain and source strips do not face each other over their whole width. The pair's and the AZ switches' strips on out1 and out3 go down to their tracks on Metal4, and FBSW has a Metal2 stub on B between its two strips.
+
+## Couplings
+
+The layout of commit ec91716 took the bus off VCOMP and B off the comparator inputs. The table compares it with the layout of commit 0301c3d before it, both with the earlier comparator, and with the present layout (each extracted by `signoff extract` of the slice configuration, working tree on top of commit 94a0df4):
+
+| Coupling (fF) | 0301c3d | ec91716 | Now |
+|---|---|---|---|
+| bus (ramp) to VCOMP | 1.96 | 0.11 | 0.11 |
+| B to GI | 6.75 | 0.43 | 0.43 |
+| B to GR | 4.57 | 0.41 | 0.41 |
+| GI to out1, GR to out1 | 1.22, 1.01 | 0.25, 0.02 | 0.24, 0.03 |
+| GI to out3, GR to out3 | 0.38, 1.78 | 0.31, 0.45 | 0.31, 0.55 |
+| GI to tail, GR to tail | 3.40, 3.01 | 2.50, 2.38 | 0.41, 0.27 |
+| GI and GR to other nets (other than P, VCOMP and each other) | 30.4, 28.8 | 19.5, 20.3 | 18.8, 19.1 |
+| total wiring | 720 | 676 | 695 |
+
+That pass swapped the strips of FBSW and of xmaz2, split FBSW's strips with a Metal2 stub on B, gave the quiet switches short contacts and raised strips, tied the pair's dummy gates in place, reordered the tracks as described above, ran B's track on beside VCOMP's over its whole length, and fixed the trunks by hand. The Metal4 shield under the CR bottom plates now stays within the Metal5 above it, because B in the gaps between units faced the GR top plates. The CH unit drawn the other way up (B on top) beside CR became an ordinary unit in the second column, and its place went to a dummy. With less on VCOMP, the trim grew from 6 um square to a full unit width over two sites. In the present layout the tail couplings are lower again, because the pair's wells moved from the tail to VDDA.
+
+The input couplings matter beyond the fine gain. GI and GR each load CS and CR with everything they see other than their own bottom-plate net, and a difference between the two loads is a gain difference between the sampled input and the ramp. Each fF of difference tilts the coarse decision by about 1 LSB between coarse levels 0 and 31. The dummy that took the old unit's place was on VSS and put GR 0.76 fF above GI. It is now a dummy on VCOMP (C below), so that GR faces its own bottom-plate net there just as GI faces P over the P dummy, and the two loads are 0.29 fF apart.
 
 ## Capacitor array
 
@@ -18,11 +39,11 @@ CS, CR and CH are 11.49 um by 11.49 um cmim units (about 0.2 pF) of one array of
 
 | Column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| row 0 | D | D | R | S | P | K | D | D |
+| row 0 | D | H | R | S | P | C | D | U |
 | row 1 | D | H | R | S | S | R | H | T |
 | row 2 | H | H | R | S | S | R | H | H |
 
-S is a unit of CS (GI on the top plate, P on the bottom one), R of CR (GR, VCOMP) and H of CH (VCOMP, B). K is a unit of CH drawn the other way up, with B on top and VCOMP at the bottom like the CR units below it. T is the spare site of the CH trim, at present a 6 um by 6 um cmim. P is a MIM dummy with both plates on P, and D a pair of plates on B without a MIM.
+S is a unit of CS (GI on the top plate, P on the bottom one), R of CR (GR, VCOMP) and H of CH (VCOMP, B). T is the site of the CH trim, which runs on into the site above it (U) and is at present 11.49 um by 25.38 um. P is a MIM dummy with both plates on P, C one with both plates on VCOMP and B under it as under CR, and D a pair of plates on B without a MIM.
 
 CS and CR fill the four middle columns, interleaved by column, so that both have their centroid within 0.2 of a unit pitch of the other's (0.1 and 0.3 pitches left of the array's centre, 0.2 below it). CH takes the outer columns. MIM dummy units, shorted and tied to vss through a ring of Metal5 and TopMetal1, sit above and below CS and CR, and the CH columns flank them. Beside and beyond CH the dummies are plates on B, so that the CH top plates (VCOMP) face B and not ground.
 
@@ -32,9 +53,34 @@ The two bootstrap capacitors stay in the bottom row next to their switches, away
 
 ## Matching in the transistor rows
 
-The comparator's input pair and its mirror are each drawn as one generator device of ten fingers, dummy, A, A, B, B, B, B, A, A, dummy. A and B then share a centroid, and each device keeps its own drain strips. The outer strips are the common source, so a dummy has drain, source and gate on one net and drops out of the match. The pair's fingers are 4u/0.75u (four for each of xmp1 and xmp2) and the mirror's 1u/0.45u, where the schematic has two 8 um fingers and one 4 um device; netgen adds parallel widths, so the match holds. The comparator's sizes are one table at the top of the script, in the schematic's terms of total width, length and fingers.
+The comparator's input pair and its mirror are each drawn as one generator device of ten fingers, dummy, A, A, B, B, B, B, A, A, dummy. A and B then share a centroid, and each device keeps its own drain strips. The outer strips are the common source, so a dummy has drain, source and gate on one net and drops out of the match. In the pair the dummy gates are tied to the outer strips in place. The pair's fingers are 6u/0.4u with the wells on VDDA, four for each of xmp1 (A, out1) and xmp2, and the mirror's are 0.75u/0.45u, four for xmn4 (A, out1) and four for the diode. The second stage has two fingers in each device with out2 on the middle strip. The finger counts are the schematic's, because they move the static offset. The comparator's sizes are one table at the top of the script, in the schematic's terms of total width, length and fingers.
 
 FBSW (xmf) and its dummy (xmfd) sit side by side with the charge-compensation cmim next to them, under the array's VCOMP lines.
+
+## Comparator loads
+
+Each fF on out1 or out2 costs about 0.06 LSB of decision error at tt, so both nets take the tracks next to the comparator row in their channels, xmn5's gates reach out1 on the track above out2's, and the out1 trunk runs just past xmn5. Magic's wiring capacitance on the first stage's nets:
+
+| Net (fF) | ec91716, earlier comparator | Now |
+|---|---|---|
+| out1 | 15.7 | 11.3 |
+| out2 | 8.7 | 6.8 |
+| tail | 23.2 | 21.1 |
+| out3 | 21.5 | 21.7 |
+
+Most of out1 is the Metal4 trunk up to xmaz1 in the switch row and the raised strips of the pair and of xmaz1. Every wire of 0.2 to 0.4 um costs about 65 aF per um there, nearly all of it fringe, whatever its metal.
+
+Decision error of the extracted slice without mismatch (`signoff sim` of the comparator testbench, `--samples 0 -j 1`, one corner a run, from a scratch copy of the ADC configuration that reads this layout, working tree on top of commit 94a0df4):
+
+| Corner | decision_error (LSB) | Level 0 | Level 15 | Level 31 | γ | fine_gain_error (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 4.73 | 4.58 | 4.71 | 4.73 | 0.96716 | −0.052 |
+| ss_hot | 6.70 | 6.62 | 6.70 | 6.40 | 0.96962 | +0.029 |
+| ff_hot | 4.93 | 4.52 | 4.69 | 4.93 | 0.96446 | −0.142 |
+
+With mismatch the row is not met. Over 16 samples at ss_hot (`--samples 16`, otherwise the same command) the decision_error row reads 8.68 LSB against the specification's 8 LSB, with a sigma of 0.66 LSB. The other corners were not run with mismatch.
+
+The same comparator on its schematic, with none of the slice's wiring, gives 2.73 LSB at tt in the same testbench. Removing wiring capacitors from the extracted netlist at tt shows where the rest goes: 1.0 LSB for everything on out1 and out2, 0.4 LSB for the tail and out3, and 0.6 LSB for GI's and GR's loads other than CS and CR.
 
 ## Ports and labels
 
@@ -56,11 +102,13 @@ Extraction adds much more than the schematic's allowance of about 11 fF on VCOMP
 | First cut, tracks to a spine of trunks at one side | 6 units | −2.31 | | |
 | Local trunks, CR shared channels with CH, B under CR | 6 units | −0.65 | | |
 | Metal5 lines only, units joined down their columns | 7 units | −0.27 | −0.17 | −0.38 |
-| Final array above, shield and spacing rules as described | 7 units and a 6 um trim | +0.046 | +0.117 | −0.059 |
+| Final array of commit 003e9f9, shield and spacing rules as then | 7 units and a 6 um trim | +0.046 | +0.117 | −0.059 |
 
-All values are fine_gain_error_lsb in LSB. The final row is also the result of `signoff run` of the slice configuration with the changed cells below (working tree on top of commit 003e9f9): DRC clean in the kit's KLayout deck, LVS matched, 720 fF of extracted wiring, and the fine_gain row met at all three corners. Each further unit of CH is worth about 0.1 LSB now and the 6 um trim about 0.02 LSB, so the trim site covers a later shift from about −0.02 LSB (no trim) to +0.08 LSB (a full unit).
+The layout of commit ec91716 with its trim of 11.49 um by 25.38 um gives −0.072 LSB at tt (`signoff sim` of the slice configuration on a copy of that layout, working tree on top of commit 94a0df4). The present layout, with the new comparator, the C dummy and the 0.2 um FBSW dummy and the same trim, gives −0.044 at tt, +0.031 at ss_cold and −0.137 at ff_hot (same command, one run per corner). `signoff run` of the slice configuration on this layout, working tree on top of commit 94a0df4, passes: DRC clean in the kit's KLayout deck, LVS matched, 695 fF of extracted wiring, fine_gain from −0.137 to +0.031 LSB over the three corners, and the planted fault caught. The trim fills its two sites and stays as it is. The C dummy puts about 2 fF more from VCOMP to ground and 12 fF more to B (its shield), which nearly cancel in γ.
 
-The direct coupling of B to GR (4.6 fF) and to GI (6.7 fF) moves the comparator's inputs without passing through VCOMP, so the row does not see it. Together they lower the fine gain seen by the comparator by about 0.2 %, which is 0.07 LSB. The extracted GR and GI carry about 29 fF and 31 fF to nets other than VCOMP and P.
+All values in the table are fine_gain_error_lsb in LSB. Its last row is also the result of `signoff run` of the slice configuration with the changed cells below (working tree on top of commit 003e9f9): DRC clean in the kit's KLayout deck, LVS matched, 720 fF of extracted wiring, and the fine_gain row met at all three corners. Each further unit of CH is worth about 0.1 LSB.
+
+The direct coupling of B to GR and GI moves the comparator's inputs without passing through VCOMP, so the row does not see it. At 4.6 and 6.7 fF before commit ec91716 it lowered the fine gain seen by the comparator by about 0.07 LSB, and at 0.41 and 0.43 fF now it is negligible.
 
 ## Schematic for LVS
 
@@ -69,8 +117,26 @@ The schematic that LVS compares must hold no ideal element, so the wire estimate
 | File | Change |
 |---|---|
 | cells/sampler.sp | remove cw_p and its comment |
-| cells/ramp_hold.sp | remove cw_vcomp, cw_b, cw_late, cw_late_b and their comment; add `xch7 b vcomp cap_cmim w=11.49u l=11.49u` (top plate on B) and `xch8 vcomp b cap_cmim w=6u l=6u` after xch6 |
+| cells/ramp_hold.sp | remove cw_vcomp, cw_b, cw_late, cw_late_b and their comment; add `xch7 vcomp b cap_cmim w=11.49u l=11.49u` and `xch8 vcomp b cap_cmim w=11.49u l=25.38u` after xch6 |
 | cells/slice.sp | remove cw_gi, cw_gr, cw_ramp, cw_vref, cw_vin and their comment |
+
+## FBSW's dummy on the extracted slice
+
+The dummy xmfd was sized on the schematic, where the held level on a stiff ideal bus spread by 0.11 LSB. On the extracted slice of commit ec91716 the same 1u/0.45u dummy left a straight line falling with the level by 0.74 LSB, because the bus no longer reaches VCOMP (the earlier layout's 1.96 fF made the line rise instead). The dummy's channel charge grows by about W·L·Cox per volt as the held level falls, so a narrower dummy flattens the line. We read the held level with a diagnostic copy of the hold testbench that drives the bus and VREF from ideal sources, kept out of the project, through `signoff sim` of a scratch copy of the ADC configuration, `-j 1`, one corner a run, working tree on top of commit 94a0df4, on the extracted layout:
+
+| xmfd | Corner | Levels 0, 7, 16, 24, 31 (LSB) | Spread (LSB) |
+|---|---|---|---|
+| 1u/0.45u, ec91716 layout, earlier comparator | tt | 48.87, 48.68, 48.46, 48.27, 48.12 | 0.74 |
+| 1u/0.45u, ec91716 layout, earlier comparator | ff_hot | 47.86, 47.64, 47.38, 47.14, 46.82 | 1.04 |
+| 1u/0.45u, present layout | tt | 48.85, 48.66, 48.44, 48.26, 48.10 | 0.75 |
+| 0.5u/0.45u, present layout | tt | 49.59, 49.51, 49.42, 49.36, 49.31 | 0.29 |
+| 0.3u/0.45u, present layout | tt | 49.89, 49.84, 49.81, 49.79, 49.78 | 0.10 |
+| 0.15u/0.45u, present layout | tt | 50.09, 50.08, 50.09, 50.10, 50.12 | 0.04 |
+| 0.2u/0.45u, present layout | tt | 50.06, 50.04, 50.04, 50.04, 50.05 | 0.025 |
+| 0.2u/0.45u, present layout | ss_cold | 50.46, 50.44, 50.44, 50.44, 50.46 | 0.023 |
+| 0.2u/0.45u, present layout | ff_hot | 49.56, 49.53, 49.52, 49.48, 49.29 | 0.27 |
+
+The 0.5, 0.3 and 0.15 um rows changed only the dummy's width in the extracted netlist and the schematic. The dummy is now 0.2u/0.45u. At ff_hot levels 0 to 24 still lie within 0.08 LSB, but level 31 falls 0.19 LSB below level 24. The earlier layout shows the same bend at ff_hot on top of its slope, and it does not move when the bus reaches fine level 0 one cycle later, so it is not the bus's feedthrough. Its cause is still open. The common offset rose by about 1.2 LSB, which the mid-scale conversion takes out.
 
 ## Design failures
 
@@ -88,6 +154,12 @@ The schematic that LVS compares must hold no ideal element, so the wire estimate
 
 **Bootstrap not charged in the testbench.** FBSW's bootstrap capacitor is discharged by a 0.3u/4u device, and a 9 ns open phase left its gate too low to pass the coarse step. The testbench opens FBSW for 29 ns first, as the comparator testbench does.
 
+**Dummy gates too near the next strip.** With 0.4 um gates the strips of the pair are 0.77 um apart, and the Metal2 that tied each dummy gate to its outer strip came within 0.17 um of the next strip's via (M2.b). The tie now runs up the outer strip and across at the height of the gate contact, 0.3 um deep so that it leaves no notch at the gate's pad.
+
+**Gate contacts below the row.** Contacting the gates of xmn5 and of the output inverter at the bottom, so that out1 and out2 would need no track above the row, took the drain stubs over the gate bars. out1 to out2 rose from 0.2 to 2.5 fF and out2 to CMP to 4 fF, and both nets grew. The gates stay contacted at the top.
+
+**GI on the inner fingers.** Swapping the pair so that xmp1 (GI, out1) took the inner fingers of the group saved 0.8 fF on out1, but raised GR's load over GI's from 0.94 to 1.94 fF (with the VSS dummy still in place). On the extracted slice the decision error then rose from 3.71 LSB at coarse level 0 to 5.23 LSB at level 31 at tt, and adding 1.95 fF from GI to ground in the netlist flattened it to 4.58, 4.46 and 4.23 LSB. xmp1 keeps the outer fingers, and the C dummy took the rest of the difference.
+
 ## Planted fault
 
-tests/faults/shield_on_vcomp.patch puts the via of the B shield under CR on the VCOMP line next to the B line. LVS still matches, since the shield is only wiring, but the shield then loads VCOMP, and the fine_gain row reads −0.39 to −0.67 LSB over the three corners (the faults check of the `signoff run` above).
+tests/faults/shield_on_vcomp.patch puts the via of the B shield under CR and the C dummy on the VCOMP line next to the B line. LVS still matches, since the shield is only wiring, but the shield then loads VCOMP, and the fine_gain row reads −0.37 LSB at tt, −0.27 at ss_cold and −0.50 at ff_hot (the faults check of the `signoff run` above). ss_cold alone stays inside the row.
