@@ -13,3 +13,24 @@ The follower's local loop has no node where a large inductor can break it withou
 ## Sample instant of VREF
 
 VREF was first sampled 2 ns after each clock edge. At edge 45 that sample fell just after the bench opened FBSW, so it carried the kick of the opening itself. The bench now opens FBSW 1.5 ns after the edge, as the SYNC register and its level shifter do, and samples VREF 0.1 ns before that.
+
+## Level spread and VREF after the slew
+
+The ramp bench reads each coarse level of its ramp 0.1 ns before the next clock edge and compares it with the tap of an ideal string between the voltages at the string's VRT and VRB pins at the same instant, level i being VRB + (31 − i)·(VRT − VRB)/33. It prints the error of every level and `level_spread_lsb`, the largest minus the smallest error in LSB of 1/1024 V. The reference impedance of the bench therefore does not enter the figure.
+
+The bench also runs the slew of a conversion at edge 56, from level 31 up to fine level 0 (tap code with bit 6 set and Gray code 0), with FBSW still open as it would be after the coarse decision. It prints `vref_recovery_lsb`, the distance of VREF from its quiet value before the parking jump at the instant where SADC1 opens, 1.5 ns after edge 60. SADC1 stays closed in the bench, since VREF up to that instant does not depend on it. FBSW closes 2 ns after edge 60 for the single steps, and the bus moves to the parking level at the same edge. VCOMP then reaches the bus 2.5 cycles before the single step at edge 63, which settled in 16.9 ns at tt on the schematic slice, below the 18.4 ns of the worst step. A run with the old order of these edges and the new cells was not made.
+
+The loop bench now prints `loop_gain_db`, the ramp buffer's loop gain at 10 Hz.
+
+| Corner | Level spread (LSB) | VREF recovery (LSB) |
+|---|---|---|
+| tt | 0.59 | 0.007 |
+| ss_cold | 0.49 | 0.007 |
+| ss_hot | 0.67 | 0.008 |
+| ff_hot | 0.52 | 0.011 |
+
+These are `signoff sim` runs of the ramp bench on the schematic slice of commit 003e9f9 with the ramp generator of commit 912ea21. VREF is back within 0.011 LSB at every corner, well inside the 0.05 LSB line. The level spread misses the 0.15 LSB line at every corner, for the reasons in the design note on the ramp buffers.
+
+## Single-step deck
+
+Most of the design work on the tap path used a plain ngspice deck that is not part of the project. It holds the real tap delays, string, buffers and one slice with FBSW and SADC1 closed, starts on the parking level and steps to levels 0, 1, 2, 3 and 4, then 8, 16 and 31 from the level below, 60 ns apart. It prints the settling of the buffer's input, the bus and VCOMP for each step and the bus 19.9 ns after each edge. A run takes about 40 s of CPU against 95 s for the ramp bench, and its settling times come within about 1 ns of the bench's.

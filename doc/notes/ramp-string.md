@@ -14,4 +14,35 @@ Decoding bit 0 next to the root looked attractive, because half of all Gray step
 
 ## Coarse unit matching
 
-The coarse units are 4.4 um2. The kit gives rppd a local sheet mismatch of 1.5 %/sqrt(area in um2), so one coarse step has about 0.7 % (0.23 LSB) of random error, and a tap near the middle of the string about 0.65 LSB. The fine section already takes 2883 times the area of a coarse unit, so larger units grow the string quickly. This is left for the layout and mismatch work.
+The kit gives rppd a local sheet mismatch of 1.5 %·um (smm_rsh in the kit's mismatch section of the resistor models), applied to each device as 1.5 %/sqrt(W·L). The first units were 4.4 um2, and one coarse step had 0.23 LSB of random error. A tap's error grows toward the middle of the string, and over the five held levels (0, 7, 16, 24 and 31) this alone spread the levels by 1.9 LSB (mean plus 3 sigma), against the 0.15 LSB that the hold budget gives the string.
+
+A coarse unit is now 900 um2, made of six rppd segments of 30 um × 5 um in series. That is one square in all, so the unit keeps 274 ohm and the string draws 114 uA at tt (104 to 127 uA over the resistor corners). Its sigma is 0.05 %, 0.016 LSB. A fine unit is one segment of the same 5 um length, with the width solved for exactly 1/31 of a coarse unit (155.045 um, 775 um2). It is not 31 times larger than a coarse unit, and the fine section takes 72,000 um2.
+
+`python3 cells/ramp_string.py --spread 20000` computes the spread from the unit sigmas. It draws an independent Gaussian error for each of the 123 units, reads the five held levels against the taps of an ideal string between the same pins, and takes the largest minus the smallest level. Over 20,000 draws the spread is 0.059 LSB on average with a sigma of 0.025 LSB, so mean plus 3 sigma is 0.135 LSB.
+
+We checked this against the kit's own mismatch. Operating points of the string alone were run in plain ngspice with the typical resistor mismatch section and seeds 1 to 200. The per-level sigmas came out at 0.007, 0.039, 0.044 and 0.041 LSB for levels 0, 7, 16 and 24 (level 31 is VRB itself), as the unit sigma predicts. The spread came out higher, at 0.167 LSB mean plus 3 sigma, because the kit's mismatch section draws every rppd's sheet error as gauss(1, 1, 1) standard deviations. The mean of that draw is one sigma, not zero, so every device in a mismatch run is offset by one sigma of its own size. The 150 um2 coarse segments then move by 0.12 % and the fine units by 0.05 %, the fine-to-coarse ratio reads 31.022 instead of 31.000, and the levels near the top of the string shift by up to 0.05 LSB in every sample alike. This is a property of the model, not a random error, and the hold bench's mismatch samples carry it. The same 200 seeds on the old 4.4 um2 units gave 2.2 LSB.
+
+| Coarse unit | Unit sigma (LSB) | Spread, mean + 3 sigma, unit sigmas (LSB) | Spread, 200 kit seeds (LSB) |
+|---|---|---|---|
+| 2 um × 2.2 um | 0.229 | 1.92 | 2.20 |
+| 6 × 30 um × 5 um | 0.016 | 0.135 | 0.167 |
+
+## Square units and the head resistance
+
+The first 900 um2 unit was a single 30 um × 30 um device, with a fine unit 31^0.5 times wider and shorter (173.875 um × 5.388 um). Its ratio left the budget. The heads (2·35 ohm·um/W) are 0.9 % of the square coarse unit but 4.8 % of the short fine unit, and only the sheet term follows the resistor corners, while the heads have their own temperature coefficient. Operating points of one coarse and one fine unit gave ratios from 30.80 to 31.18 over the typical, wcs and bcs corners at −20 and 85 C, which is up to 0.21 LSB against the 0.1 LSB line. The heads take the same share of every device only when every device has the same length, which is why a coarse unit is now six segments of the fine unit's length. The ratio of the generated string is 30.9994 to 30.9995 over the same nine combinations of corner and temperature (operating points of the whole string, 0.0006 LSB).
+
+## Substrate capacitance of the larger units
+
+The rppd model has a capacitance to the substrate of 90 aF/um2 of area and 25 aF/um of perimeter, heads included. A coarse unit now carries 105 fF (0.55 fF before) and a fine unit 90 fF (17 fF before), 11.6 pF along the string against 1.6 pF. The coarse section (8.2 kohm, 3.2 pF) has its slowest mode near 2.6 ns, and the fine section (0.8 kohm, 8.4 pF) holds the top of the string for about as long. A charge of 15 fC dropped on the tap of level 1, which is what the tree and the buffer's input move in one step, lifts it by 4.3 LSB, and 10 ns later it is still 0.22 LSB high (transient of the string alone, tt). With the old string the same tap recovers within a few ns.
+
+In the ramp bench with the buffers as they were, the new string alone raised the settling time from 16.9 to 20.9 ns at tt and from 22.2 to 27.4 ns at ss_hot (`signoff sim` of the ramp bench, schematic slice, working tree on top of commit 003e9f9). Part of that came from the tree's wire estimate, because the taps now lie 16 um apart along the tree instead of 4 um. The estimate now places each switch in the middle of the stretch that its subtree covers, so a node's wire runs between its two child switches rather than over the whole stretch. That cut the wire on a path from the leaf to the root from 320 to 185 fF, and in the single-step deck described below the buffer's input settled 3 to 4 ns sooner and VCOMP 1.5 to 2 ns sooner at tt. Smaller fine units did not help: ten segments of 30 um × 3 um per coarse unit cut the fine section to 3 pF, but the single steps moved by less than 1 ns. The buffer and tap path changes that brought the settling back under 20 ns are described in the design note on the ramp buffers.
+
+## Failed changes to the tree
+
+We tried three changes to the tree in a plain ngspice deck of single steps through the real tap path, the buffers and the slice (not part of the project).
+
+- Switches twice as wide on the upper half of the string, where the switches have the least overdrive, cut the tree resistance at level 0 at ss_hot from 11.2 to 6.5 kohm. The steps got slower (23.8 ns against 14.0 ns at tt for the step from level 2 to 3). Every transition of tap bit 0 swings the gates of all the leaves, on or off, and the upper and lower halves then no longer cancel each other's feedthrough, so a net charge lands on the string and decays through its slow mode.
+- All switches 1.5 times wider gave the same result in a milder form (22.9 ns against 19.8 ns at ss_hot for the worst single step).
+- A half-width dummy on every tap, driven by the complementary select line, cancels each tap's feedthrough and channel charge. It added 50 % to the load of the bit-0 select lines and slowed their edges, and the worst step went from 20.3 to 21.2 ns at ss_hot.
+
+The tree keeps its widths (2, 3, 4, 5, 5, 6 and 8 um for bits 0 to 6).
