@@ -8,6 +8,23 @@
 .option itl1=1000
 .ic v(xslice.vcomp)=1.5 v(xslice.p)=1.5 v(xslice.gi)=0.8 v(xslice.gr)=0.8 v(xslice.b)=1.46875
 
+* Latch states of the tap delays for the operating point, tap code of the auto-zero level
+.nodeset v(xdelay0.q)={vdd} v(xdelay0.q_b)=0 v(xdelay0.slow)={vdd} v(xdelay0.slow_b)=0
++ v(tap0)={vdd} v(tap0_b)=0
+.nodeset v(xdelay1.q)=0 v(xdelay1.q_b)={vdd} v(xdelay1.slow)=0 v(xdelay1.slow_b)={vdd}
++ v(tap1)=0 v(tap1_b)={vdd}
+.nodeset v(xdelay2.q)=0 v(xdelay2.q_b)={vdd} v(xdelay2.slow)=0 v(xdelay2.slow_b)={vdd}
++ v(tap2)=0 v(tap2_b)={vdd}
+.nodeset v(xdelay3.q)={vdd} v(xdelay3.q_b)=0 v(xdelay3.slow)={vdd} v(xdelay3.slow_b)=0
++ v(tap3)={vdd} v(tap3_b)=0
+.nodeset v(xdelay4.q)=0 v(xdelay4.q_b)={vdd} v(xdelay4.slow)=0 v(xdelay4.slow_b)={vdd}
++ v(tap4)=0 v(tap4_b)={vdd}
+.nodeset v(xdelay5.q)=0 v(xdelay5.q_b)={vdd} v(xdelay5.slow)=0 v(xdelay5.slow_b)={vdd}
++ v(tap5)=0 v(tap5_b)={vdd}
+.nodeset v(xdelay6.q)=0 v(xdelay6.q_b)={vdd} v(xdelay6.slow)=0 v(xdelay6.slow_b)={vdd}
++ v(tap6)=0 v(tap6_b)={vdd}
+.nodeset v(sel)=1.03125 v(ramp)=1.03125 v(vref)=1.46875 v(vreftap)=1.46875
+
 * supplies, bias and references
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd_logic}
@@ -72,12 +89,13 @@ xdelay6 tap6_in tap6 tap6_b vddl vdda 0 tap_delay
 cw_tap6 tap6 0 60f
 cw_tap6_b tap6_b 0 60f
 
-* Slice switches at VDDA, as in a conversion: FBSW closes at edge 0.5, opens 1.5 ns after edge 45
-* (the trip sampled by SYNC, through its level shifter) and stays open over the slew at edge 56.
+* Slice switches at VDDA, as in a conversion: FBSW closes at edge 0.5 and opens 1.5 ns after edge
+* 56, as in a column that never trips (through the SYNC register and its level shifter), so that
+* VCOMP follows every coarse level and FBSW is open over the slew.
 * It closes again 2 ns after edge 60, once VREF has been read where SADC1 would open, for the
 * single steps. SADC1 stays closed, since VREF up to that instant does not depend on it.
-vfbsw fbsw_drive 0 pwl(0n 0 20n 0 20.2n {vdd} 911.5n {vdd} 911.7n 0 1212n 0 1212.2n {vdd})
-vfbsw_b fbsw_b_drive 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 911.5n 0 911.7n {vdd} 1212n {vdd} 1212.2n 0)
+vfbsw fbsw_drive 0 pwl(0n 0 20n 0 20.2n {vdd} 1131.5n {vdd} 1131.7n 0 1212n 0 1212.2n {vdd})
+vfbsw_b fbsw_b_drive 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 1131.5n 0 1131.7n {vdd} 1212n {vdd} 1212.2n 0)
 vms ms_drive 0 pwl(0n {vdd} 330n {vdd} 330.2n 0)
 vms_b ms_b_drive 0 pwl(0n 0 330n 0 330.2n {vdd})
 vmr mr_drive 0 pwl(0n 0 350n 0 350.2n {vdd})
@@ -196,6 +214,36 @@ while level < 32
 end
 let level_spread_lsb = highest - lowest
 echo "level_spread_lsb = $&level_spread_lsb"
+
+* The same on VCOMP behind the closed FBSW, which is what CH keeps when it opens
+let highest = -1e3
+let lowest = 1e3
+let level = 0
+while level < 32
+  let sample_time = 10n + (25 + level)*20n - 0.1n
+  let vcomp_sample = -1e3
+  let top_sample = -1e3
+  let bottom_sample = -1e3
+  meas tran vcomp_sample find v(xslice.vcomp) at=$&sample_time > /dev/null
+  meas tran top_sample find v(vrt) at=$&sample_time > /dev/null
+  meas tran bottom_sample find v(vrb) at=$&sample_time > /dev/null
+  if vcomp_sample < 0 | top_sample < 0 | bottom_sample < 0
+    echo "error: no VCOMP sample at coarse level $&level"
+    quit 1
+  end
+  let ideal = bottom_sample + (31 - level)*(top_sample - bottom_sample)/33
+  let level_error = (vcomp_sample - ideal)*1024
+  echo "coarse level $&level: VCOMP off its ideal tap by $&level_error LSB"
+  if level_error > highest
+    let highest = level_error
+  end
+  if level_error < lowest
+    let lowest = level_error
+  end
+  let level = level + 1
+end
+let vcomp_level_spread_lsb = highest - lowest
+echo "vcomp_level_spread_lsb = $&vcomp_level_spread_lsb"
 
 * VREF where SADC1 opens, 1.5 ns after edge 60, after the slew from level 31 to fine level 0
 let vref_open = -1e3

@@ -248,11 +248,13 @@ def positive(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", default="-", help="netlist file, - for standard output")
-    # The string current also flows through the output impedance of the reference that drives vrt
-    # and vrb, and that drop compresses every level toward mid-range. With 5 ohm at each pin, each
-    # 100 uA costs about 0.9 LSB between level 0 and level 31, so the default stays near 100 uA.
-    parser.add_argument("--width", type=positive, default=30.0, help="coarse segment width in um")
-    parser.add_argument("--length", type=positive, default=5.0, help="segment length in um")
+    # Segments are short and wide for half the resistance of a square unit at the same area. The
+    # rppd units put about 11 pF on the string, and every Gray step kicks all taps through the tree
+    # switches; at 114 uA the taps took most of a cycle to recover. The current also flows through
+    # the output impedance of the reference at vrt and vrb, about 0.9 LSB of range compression per
+    # 100 uA with 5 ohm at each pin, which is a gain error common to coarse and fine levels.
+    parser.add_argument("--width", type=positive, default=42.85, help="coarse segment width in um")
+    parser.add_argument("--length", type=positive, default=3.5, help="segment length in um")
     parser.add_argument("--segments", type=int, default=6, help="segments in series per coarse unit")
     parser.add_argument("--switch-widths", type=positive, nargs=TREE_BITS + 1,
                         default=[2.0, 3.0, 4.0, 5.0, 5.0, 6.0, 8.0],

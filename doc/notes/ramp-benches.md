@@ -34,3 +34,11 @@ These are `signoff sim` runs of the ramp bench on the schematic slice of commit 
 ## Single-step deck
 
 Most of the design work on the tap path used a plain ngspice deck that is not part of the project. It holds the real tap delays, string, buffers and one slice with FBSW and SADC1 closed, starts on the parking level and steps to levels 0, 1, 2, 3 and 4, then 8, 16 and 31 from the level below, 60 ns apart. It prints the settling of the buffer's input, the bus and VCOMP for each step and the bus 19.9 ns after each edge. A run takes about 40 s of CPU against 95 s for the ramp bench, and its settling times come within about 1 ns of the bench's.
+
+## VCOMP level spread
+
+CH keeps VCOMP, not the bus, so the ramp bench also reads VCOMP 0.1 ns before each next edge of the coarse ramp against the same ideal taps and prints `vcomp_level_spread_lsb`, the largest minus the smallest error, beside `level_spread_lsb`. For that FBSW now opens 1.5 ns after edge 56, as in a column that never trips, instead of after edge 45, so VCOMP follows all 32 levels and FBSW is still open over the slew. The bench also sets the latches of the seven tap delays and the bus, the buffer's input and VREF by `.nodeset` for the operating point. Without them a string of other resistor sizes failed its operating point at tt ("timestep too small") where the present one converged.
+
+The bench's VCOMP lags the bus by a time constant of FBSW and SADC1 with CH. We measured that floor by replacing the ramp buffer with an ideal stepped source in a copy of the bench (analysis only, not part of the project). With each level arriving 3 ns after its edge in 1 ns, VCOMP trails the bus by 0.04 to 0.05 LSB at tt (0.012 LSB of spread) and by 0.30 to 0.39 LSB at ss_hot (0.093 LSB of spread), because FBSW's resistance rises with the level. VCOMP's time constant is about 2.6 ns at tt and 3.8 ns at ss_hot, so at ss_hot every nanosecond that the bus arrives later multiplies the lag by 1.3.
+
+The loop bench keeps its 1 Tohm leak. Without it the operating point converges on the extracted slice at all four corners and every figure moves by less than 0.001 LSB or 0.002 degree (`signoff sim` of the loop bench with and without the leak, `--samples 0`, working tree on top of commit c47a13e).

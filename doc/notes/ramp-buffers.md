@@ -118,3 +118,18 @@ Offsets of the two buffers alone at 0.97 V and 1.47 V over 200 seeds (plain ngsp
 | as above, mirror trimmed, larger VREF pair and mirror (now) | 16 | | | 0.25 | 3.87 |
 
 The 16-sample rows are the loop bench under `signoff sim ... loop --corner tt --samples 16` on the schematic slice (working tree on top of commit 003e9f9), with 3 sigma taken about the mean. One of those samples (seed 15) shifts the window by −2.66 LSB and sets most of the sigma of 1.21 LSB, against 0.90 LSB over 200 seeds. On the extracted slice the same 16 samples give 3.76 LSB at tt, 3.73 at ss_cold, 4.06 at ss_hot and 3.79 at ff_hot (loop bench, 3 sigma about the mean, working tree on top of commit b1c7968). The 3 LSB line is met over 200 seeds but not by the 16 samples, and it stays open with these three attempts.
+
+## Degenerated mirror
+
+Since the pair and the mirror of the ramp buffer share its 0.85 mV of offset, we tried rppd degeneration under both mirror devices, which divides the mirror's share by 1 + gm·R. Offsets of the two buffers alone over 200 seeds (plain ngspice at tt, the kit's typical mismatch sections, as above):
+
+| Mirror | Ramp sigma (mV) | Shift mean (LSB) | Shift, 3 sigma (LSB) | DC error, 0.5 V against 1.47 V, tt (LSB) |
+|---|---|---|---|---|
+| 80 um × 3 um (now) | 0.85 | −0.04 | 2.75 | 0.04 |
+| 80 um × 3 um, 2.5 kohm | 0.68 | −1.16 | 3.36 | |
+| 80 um × 3 um, 1.5 kohm | 0.70 | −0.93 | 3.17 | 0.60 |
+| 160 um × 3 um, 1.5 kohm, output side retrimmed | 0.69 | −0.64 | 2.86 | 0.24 |
+
+The drop across the resistors lifts the mirror's gate and takes the pair's drain voltage at the 0.5 V level, which brings back the bow of the lowest levels (0.24 to 0.37 LSB over the corners even with the mirror twice as wide), and the doubled mirror halves its pole. None of these went into the buffer, and the 3 LSB line of the fine-window shift stays open.
+
+With the half-resistance string the loop bench gives the same 3.76 LSB (3 sigma about the mean of 16 samples at tt, `signoff sim ... loop --corner tt --samples 16`, extracted slice, working tree on top of commit c47a13e), so the string does not move the shift.

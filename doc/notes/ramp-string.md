@@ -46,3 +46,26 @@ We tried three changes to the tree in a plain ngspice deck of single steps throu
 - A half-width dummy on every tap, driven by the complementary select line, cancels each tap's feedthrough and channel charge. It added 50 % to the load of the bit-0 select lines and slowed their edges, and the worst step went from 20.3 to 21.2 ns at ss_hot.
 
 The tree keeps its widths (2, 3, 4, 5, 5, 6 and 8 um for bits 0 to 6).
+
+## Half the string resistance
+
+The residue that a step leaves at the next edge comes mostly from the string's slow mode. Every Gray step moves all switches of one bit, and their charge kicks every tap of the string at once. At tt the taps dip by about 13 LSB during the edge of tap bit 0, rise to 5 LSB above their value 1 ns later, and are still 0.27 LSB high 20 ns after the edge. We halved the string's time constant by making the segments short and wide at the same area (42.85 um × 3.5 um, six to a coarse unit, with the fine units 221.44 um wide at the same length). The unit mismatch does not change (0.05 %, 0.134 LSB mean plus 3 sigma from `--spread 2000`), the string draws 228 uA (0.23 mW at tt against 0.12 mW), and the taps are back within 0.04 LSB 20 ns after the edge.
+
+| Corner | Bus spread before (LSB) | Bus spread now (LSB) | VCOMP spread before (LSB) | VCOMP spread now (LSB) | Settling now (ns) |
+|---|---|---|---|---|---|
+| tt | 0.58 | 0.11 | 0.79 | 0.23 | 14.5 |
+| ss_cold | | 0.22 | | 0.27 | 18.5 |
+| ss_hot | 0.68 | 0.45 | 1.03 | 1.03 | 21.7 |
+| ff_hot | 0.52 | 0.37 | 0.68 | 0.33 | 18.8 |
+
+These are `signoff sim` runs of the ramp bench on the extracted slice without mismatch, working tree on top of commit c47a13e (runs made from commit 912ea21 on; the commits in between touch neither the slice nor the ramp generator). The ss_cold run before the change was not made. The phase margin of the ramp buffer moves from 61.6 to 60.7 degrees at ff_hot, and 68.7, 75.5 and 71.9 degrees at tt, ss_cold and ss_hot (loop bench, `--samples 0`). A string of a third of the resistance (50 um × 3 um segments, 306 uA) failed its operating point in the ramp bench even with the latch hints, and it was not pursued.
+
+The VCOMP spread still misses the 0.2 LSB line (0.15 LSB for the ramp path and 0.05 LSB for settling at the FBSW instant) at every corner. At tt the outlier is level 16, the only carry through bit 4 (−0.25 LSB against −0.10 to −0.02 LSB for the other levels). A carry near the root reaches the buffer's input about 2 ns sooner than a leaf step, because the new subtree is already at the new tap, and the tail of the input pair then drags the input 2.5 LSB below its tap through the gate capacitance of the pair and the tree's 6 kohm. At ss_hot the spread is set by VCOMP's lag behind the bus (0.76 to 1.8 LSB), which is FBSW and SADC1 charging 1.8 pF of CH, against a floor of 0.09 LSB with an ideal bus. Three changes failed (ramp bench at tt, extracted slice, working tree on top of commit c47a13e):
+
+| Change | VCOMP spread at tt (LSB) | Cause |
+|---|---|---|
+| All tree switches twice as wide, old string | 1.90 | More charge on the string at every step, bit 0 levels 0.7 LSB high |
+| All tree switches half as wide, old string | 0.40 | Tree resistance up to 11 kohm, every level 0.3 to 0.6 LSB low |
+| Dummy gates that give every select line the load of bit 0, half-resistance string | 0.23 | Level 16 unchanged (its early arrival comes from the tree's depth, not the select edge), δ 0.4 ns longer, VCOMP spread at ss_hot 1.25 LSB |
+
+Switches 1.5 times as wide, and twice as wide on bits 4 to 6 only, both with the dummy gates, gave 0.40 and 0.39 LSB at tt.
