@@ -5,13 +5,13 @@
 set comparator {
     xmnb  {2    2    1}
     xmpb  {2.5  1    1}
-    xmpt  {22.5 1    9}
+    xmpt  {30   1    12}
     pair  {24   0.4  4}
-    mirror {3   0.45 4}
+    mirror {2   0.45 4}
     xmaz  {0.6  0.45 1}
     xmdz  {0.3  0.45 1}
-    xmn5  {1.45 0.45 2}
-    xmp5  {5    1    2}
+    xmn5  {1.1  0.45 2}
+    xmp5  {7.5  1    2}
     xmn6  {2    0.45 1}
     xmp6  {1    0.4  1}
 }
@@ -40,7 +40,7 @@ set lines {1 {b vcomp} 2 {b vcomp} 3 {gr - gi p} 5 {p gi - gr} 6 {vcomp b} 7 {vc
 # Track order where it matters
 # VCOMP lies between B and GR, away from the ramp. GR and GI keep off B, the first stage's
 # outputs and each other, and GI sits beside P as GR does beside VCOMP. out1 and out2 take the
-# tracks next to the comparator row, because each fF on them costs about 0.06 LSB of decision
+# tracks next to the comparator row, because each fF on them costs about 0.09 LSB of decision
 # error, and the second stage has out2 on its middle strip for the same reason.
 set orders {
     sd.2 {vss late vdda ramp vref out3 out1 vin p b vcomp gr gi}

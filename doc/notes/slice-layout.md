@@ -16,20 +16,20 @@ The switches on the quiet nets are drawn with short contacts and single vias (xm
 
 ## Couplings
 
-The layout of commit ec91716 took the bus off VCOMP and B off the comparator inputs. The table compares it with the layout of commit 0301c3d before it, both with the earlier comparator, and with the present layout (each extracted by `signoff extract` of the slice configuration, working tree on top of commit 94a0df4):
+The layout of commit ec91716 took the bus off VCOMP and B off the comparator inputs. The table compares it with the layout of commit 0301c3d before it, both with the earlier comparator, with the layout of commit 62fda64 (each extracted by `signoff extract` of the slice configuration, working tree on top of commit 94a0df4), and with the present layout and its larger comparator (the same command on a scratch copy, working tree on top of commit 85f247a):
 
-| Coupling (fF) | 0301c3d | ec91716 | Now |
-|---|---|---|---|
-| bus (ramp) to VCOMP | 1.96 | 0.11 | 0.11 |
-| B to GI | 6.75 | 0.43 | 0.43 |
-| B to GR | 4.57 | 0.41 | 0.41 |
-| GI to out1, GR to out1 | 1.22, 1.01 | 0.25, 0.02 | 0.24, 0.03 |
-| GI to out3, GR to out3 | 0.38, 1.78 | 0.31, 0.45 | 0.31, 0.55 |
-| GI to tail, GR to tail | 3.40, 3.01 | 2.50, 2.38 | 0.41, 0.27 |
-| GI and GR to other nets (other than P, VCOMP and each other) | 30.4, 28.8 | 19.5, 20.3 | 18.8, 19.1 |
-| total wiring | 720 | 676 | 695 |
+| Coupling (fF) | 0301c3d | ec91716 | 62fda64 | Now |
+|---|---|---|---|---|
+| bus (ramp) to VCOMP | 1.96 | 0.11 | 0.11 | 0.11 |
+| B to GI | 6.75 | 0.43 | 0.43 | 0.43 |
+| B to GR | 4.57 | 0.41 | 0.41 | 0.41 |
+| GI to out1, GR to out1 | 1.22, 1.01 | 0.25, 0.02 | 0.24, 0.03 | 0.24, 0.03 |
+| GI to out3, GR to out3 | 0.38, 1.78 | 0.31, 0.45 | 0.31, 0.55 | 0.29, 0.43 |
+| GI to tail, GR to tail | 3.40, 3.01 | 2.50, 2.38 | 0.41, 0.27 | 0.41, 0.27 |
+| GI and GR to other nets (other than P, VCOMP and each other) | 30.4, 28.8 | 19.5, 20.3 | 18.8, 19.1 | 18.5, 18.7 |
+| total wiring | 720 | 676 | 695 | 700 |
 
-That pass swapped the strips of FBSW and of xmaz2, split FBSW's strips with a Metal2 stub on B, gave the quiet switches short contacts and raised strips, tied the pair's dummy gates in place, reordered the tracks as described above, ran B's track on beside VCOMP's over its whole length, and fixed the trunks by hand. The Metal4 shield under the CR bottom plates now stays within the Metal5 above it, because B in the gaps between units faced the GR top plates. The CH unit drawn the other way up (B on top) beside CR became an ordinary unit in the second column, and its place went to a dummy. With less on VCOMP, the trim grew from 6 um square to a full unit width over two sites. In the present layout the tail couplings are lower again, because the pair's wells moved from the tail to VDDA.
+That pass swapped the strips of FBSW and of xmaz2, split FBSW's strips with a Metal2 stub on B, gave the quiet switches short contacts and raised strips, tied the pair's dummy gates in place, reordered the tracks as described above, ran B's track on beside VCOMP's over its whole length, and fixed the trunks by hand. The Metal4 shield under the CR bottom plates now stays within the Metal5 above it, because B in the gaps between units faced the GR top plates. The CH unit drawn the other way up (B on top) beside CR became an ordinary unit in the second column, and its place went to a dummy. With less on VCOMP, the trim grew from 6 um square to a full unit width over two sites. Since commit 62fda64 the tail couplings are lower again, because the pair's wells moved from the tail to VDDA. The larger comparator of the present layout moved no coupling between two nets by more than 0.12 fF and the inputs' other loads by about 0.3 fF each, and GR's load stays 0.21 fF above GI's.
 
 The input couplings matter beyond the fine gain. GI and GR each load CS and CR with everything they see other than their own bottom-plate net, and a difference between the two loads is a gain difference between the sampled input and the ramp. Each fF of difference tilts the coarse decision by about 1 LSB between coarse levels 0 and 31. The dummy that took the old unit's place was on VSS and put GR 0.76 fF above GI. It is now a dummy on VCOMP (C below), so that GR faces its own bottom-plate net there just as GI faces P over the P dummy, and the two loads are 0.29 fF apart.
 
@@ -53,24 +53,24 @@ The two bootstrap capacitors stay in the bottom row next to their switches, away
 
 ## Matching in the transistor rows
 
-The comparator's input pair and its mirror are each drawn as one generator device of ten fingers, dummy, A, A, B, B, B, B, A, A, dummy. A and B then share a centroid, and each device keeps its own drain strips. The outer strips are the common source, so a dummy has drain, source and gate on one net and drops out of the match. In the pair the dummy gates are tied to the outer strips in place. The pair's fingers are 6u/0.4u with the wells on VDDA, four for each of xmp1 (A, out1) and xmp2, and the mirror's are 0.75u/0.45u, four for xmn4 (A, out1) and four for the diode. The second stage has two fingers in each device with out2 on the middle strip. The finger counts are the schematic's, because they move the static offset. The comparator's sizes are one table at the top of the script, in the schematic's terms of total width, length and fingers.
+The comparator's input pair and its mirror are each drawn as one generator device of ten fingers, dummy, A, A, B, B, B, B, A, A, dummy. A and B then share a centroid, and each device keeps its own drain strips. The outer strips are the common source, so a dummy has drain, source and gate on one net and drops out of the match. In the pair the dummy gates are tied to the outer strips in place. The pair's fingers are 6u/0.4u with the wells on VDDA, four for each of xmp1 (A, out1) and xmp2, and the mirror's are 0.5u/0.45u, four for xmn4 (A, out1) and four for the diode. The second stage has two fingers in each device with out2 on the middle strip. The finger counts are the schematic's, because they move the static offset. The comparator's sizes are one table at the top of the script, in the schematic's terms of total width, length and fingers.
 
 FBSW (xmf) and its dummy (xmfd) sit side by side with the charge-compensation cmim next to them, under the array's VCOMP lines.
 
 ## Comparator loads
 
-Each fF on out1 or out2 costs about 0.06 LSB of decision error at tt, so both nets take the tracks next to the comparator row in their channels, xmn5's gates reach out1 on the track above out2's, and the out1 trunk runs just past xmn5. Magic's wiring capacitance on the first stage's nets:
+Each fF on out1 or out2 costs about 0.09 LSB of decision error at ss_hot (Comparator note, section Load of the drawn slice), so both nets take the tracks next to the comparator row in their channels, xmn5's gates reach out1 on the track above out2's, and the out1 trunk runs between the mirror and xmn5. Magic's wiring capacitance on the first stage's nets:
 
-| Net (fF) | ec91716, earlier comparator | Now |
-|---|---|---|
-| out1 | 15.7 | 11.3 |
-| out2 | 8.7 | 6.8 |
-| tail | 23.2 | 21.1 |
-| out3 | 21.5 | 21.7 |
+| Net (fF) | ec91716, earlier comparator | 62fda64 | Now |
+|---|---|---|---|
+| out1 | 15.7 | 11.3 | 11.0 |
+| out2 | 8.7 | 6.8 | 6.9 |
+| tail | 23.2 | 21.1 | 25.2 |
+| out3 | 21.5 | 21.7 | 22.1 |
 
-Most of out1 is the Metal4 trunk up to xmaz1 in the switch row and the raised strips of the pair and of xmaz1. Every wire of 0.2 to 0.4 um costs about 65 aF per um there, nearly all of it fringe, whatever its metal.
+Most of out1 is the Metal4 trunk up to xmaz1 in the switch row, the 22 um of its track under the row from the pair to the trunk, and the raised strips of the pair and of xmaz1. Every wire of 0.2 to 0.4 um costs about 65 aF per um there, nearly all of it fringe, whatever its metal. The tail grew with the tail device's twelve fingers, and the comparator row now reaches 4.1 um further right, so the fixed out1 trunk (x = 62.3 um) lies just left of xmn5 instead of just right of it. A shorter out1 needs xmaz1 nearer the comparator row, which would bring GI down beside out1, the tail and out3, so the route was kept. Moving xmaz1's strip straight down to the gate track of out1 instead of through the trunk saves no length.
 
-Decision error of the extracted slice without mismatch (`signoff sim` of the comparator testbench, `--samples 0 -j 1`, one corner a run, from a scratch copy of the ADC configuration that reads this layout, working tree on top of commit 94a0df4):
+Decision error of the extracted slice of commit 62fda64 without mismatch (`signoff sim` of the comparator testbench, `--samples 0 -j 1`, one corner a run, from a scratch copy of the ADC configuration that reads this layout, working tree on top of commit 94a0df4):
 
 | Corner | decision_error (LSB) | Level 0 | Level 15 | Level 31 | γ | fine_gain_error (LSB) |
 |---|---|---|---|---|---|---|
@@ -78,9 +78,7 @@ Decision error of the extracted slice without mismatch (`signoff sim` of the com
 | ss_hot | 6.70 | 6.62 | 6.70 | 6.40 | 0.96962 | +0.029 |
 | ff_hot | 4.93 | 4.52 | 4.69 | 4.93 | 0.96446 | −0.142 |
 
-With mismatch the row is not met. Over 16 samples at ss_hot (`--samples 16`, otherwise the same command) the decision_error row reads 8.68 LSB against the specification's 8 LSB, with a sigma of 0.66 LSB. The other corners were not run with mismatch.
-
-The same comparator on its schematic, with none of the slice's wiring, gives 2.73 LSB at tt in the same testbench. Removing wiring capacitors from the extracted netlist at tt shows where the rest goes: 1.0 LSB for everything on out1 and out2, 0.4 LSB for the tail and out3, and 0.6 LSB for GI's and GR's loads other than CS and CR.
+With mismatch that layout missed the row, 8.68 LSB at ss_hot over 16 samples. The present layout with the larger comparator gives 5.70 LSB at ss_hot without mismatch, and 6.77, 6.86, 7.995 and 7.07 LSB at tt, ss_cold, ss_hot and ff_hot over 16 samples (same command, working tree on top of commit 85f247a). The Comparator note gives the rest of those runs.
 
 ## Ports and labels
 
@@ -104,7 +102,7 @@ Extraction adds much more than the schematic's allowance of about 11 fF on VCOMP
 | Metal5 lines only, units joined down their columns | 7 units | −0.27 | −0.17 | −0.38 |
 | Final array of commit 003e9f9, shield and spacing rules as then | 7 units and a 6 um trim | +0.046 | +0.117 | −0.059 |
 
-The layout of commit ec91716 with its trim of 11.49 um by 25.38 um gives −0.072 LSB at tt (`signoff sim` of the slice configuration on a copy of that layout, working tree on top of commit 94a0df4). The present layout, with the new comparator, the C dummy and the 0.2 um FBSW dummy and the same trim, gives −0.044 at tt, +0.031 at ss_cold and −0.137 at ff_hot (same command, one run per corner). `signoff run` of the slice configuration on this layout, working tree on top of commit 94a0df4, passes: DRC clean in the kit's KLayout deck, LVS matched, 695 fF of extracted wiring, fine_gain from −0.137 to +0.031 LSB over the three corners, and the planted fault caught. The trim fills its two sites and stays as it is. The C dummy puts about 2 fF more from VCOMP to ground and 12 fF more to B (its shield), which nearly cancel in γ.
+The layout of commit ec91716 with its trim of 11.49 um by 25.38 um gives −0.072 LSB at tt (`signoff sim` of the slice configuration on a copy of that layout, working tree on top of commit 94a0df4). The layout of commit 62fda64, with the redesigned comparator, the C dummy and the 0.2 um FBSW dummy and the same trim, gives −0.044 at tt, +0.031 at ss_cold and −0.137 at ff_hot (same command, one run per corner). The present layout with the larger comparator gives −0.041 at tt, +0.035 at ss_cold and −0.134 at ff_hot. `signoff run` of the slice configuration on it, working tree on top of commit 85f247a, passes: DRC clean in the kit's KLayout deck, LVS matched, 700 fF of extracted wiring, fine_gain from −0.134 to +0.035 LSB over the three corners, and the planted fault caught. The trim fills its two sites and stays as it is. The C dummy puts about 2 fF more from VCOMP to ground and 12 fF more to B (its shield), which nearly cancel in γ.
 
 All values in the table are fine_gain_error_lsb in LSB. Its last row is also the result of `signoff run` of the slice configuration with the changed cells below (working tree on top of commit 003e9f9): DRC clean in the kit's KLayout deck, LVS matched, 720 fF of extracted wiring, and the fine_gain row met at all three corners. Each further unit of CH is worth about 0.1 LSB.
 
@@ -128,15 +126,16 @@ The dummy xmfd was sized on the schematic, where the held level on a stiff ideal
 |---|---|---|---|
 | 1u/0.45u, ec91716 layout, earlier comparator | tt | 48.87, 48.68, 48.46, 48.27, 48.12 | 0.74 |
 | 1u/0.45u, ec91716 layout, earlier comparator | ff_hot | 47.86, 47.64, 47.38, 47.14, 46.82 | 1.04 |
-| 1u/0.45u, present layout | tt | 48.85, 48.66, 48.44, 48.26, 48.10 | 0.75 |
-| 0.5u/0.45u, present layout | tt | 49.59, 49.51, 49.42, 49.36, 49.31 | 0.29 |
-| 0.3u/0.45u, present layout | tt | 49.89, 49.84, 49.81, 49.79, 49.78 | 0.10 |
-| 0.15u/0.45u, present layout | tt | 50.09, 50.08, 50.09, 50.10, 50.12 | 0.04 |
-| 0.2u/0.45u, present layout | tt | 50.06, 50.04, 50.04, 50.04, 50.05 | 0.025 |
-| 0.2u/0.45u, present layout | ss_cold | 50.46, 50.44, 50.44, 50.44, 50.46 | 0.023 |
-| 0.2u/0.45u, present layout | ff_hot | 49.56, 49.53, 49.52, 49.48, 49.29 | 0.27 |
+| 1u/0.45u, layout of 62fda64 | tt | 48.85, 48.66, 48.44, 48.26, 48.10 | 0.75 |
+| 0.5u/0.45u, layout of 62fda64 | tt | 49.59, 49.51, 49.42, 49.36, 49.31 | 0.29 |
+| 0.3u/0.45u, layout of 62fda64 | tt | 49.89, 49.84, 49.81, 49.79, 49.78 | 0.10 |
+| 0.15u/0.45u, layout of 62fda64 | tt | 50.09, 50.08, 50.09, 50.10, 50.12 | 0.04 |
+| 0.2u/0.45u, layout of 62fda64 | tt | 50.06, 50.04, 50.04, 50.04, 50.05 | 0.025 |
+| 0.2u/0.45u, layout of 62fda64 | ss_cold | 50.46, 50.44, 50.44, 50.44, 50.46 | 0.023 |
+| 0.2u/0.45u, layout of 62fda64 | ff_hot | 49.56, 49.53, 49.52, 49.48, 49.29 | 0.27 |
+| 0.2u/0.45u, present layout, larger comparator | tt | 50.06, 50.04, 50.04, 50.04, 50.05 | 0.026 |
 
-The 0.5, 0.3 and 0.15 um rows changed only the dummy's width in the extracted netlist and the schematic. The dummy is now 0.2u/0.45u. At ff_hot levels 0 to 24 still lie within 0.08 LSB, but level 31 falls 0.19 LSB below level 24. The earlier layout shows the same bend at ff_hot on top of its slope, and it does not move when the bus reaches fine level 0 one cycle later, so it is not the bus's feedthrough. Its cause is still open. The common offset rose by about 1.2 LSB, which the mid-scale conversion takes out.
+The 0.5, 0.3 and 0.15 um rows changed only the dummy's width in the extracted netlist and the schematic. The last row is the same diagnostic without mismatch on the layout that `make layout` now writes, working tree on top of commit 85f247a. The dummy is now 0.2u/0.45u. At ff_hot levels 0 to 24 still lie within 0.08 LSB, but level 31 falls 0.19 LSB below level 24. The earlier layout shows the same bend at ff_hot on top of its slope, and it does not move when the bus reaches fine level 0 one cycle later, so it is not the bus's feedthrough. Its cause is still open. The common offset rose by about 1.2 LSB, which the mid-scale conversion takes out.
 
 ## Design failures
 
@@ -162,4 +161,4 @@ The 0.5, 0.3 and 0.15 um rows changed only the dummy's width in the extracted ne
 
 ## Planted fault
 
-tests/faults/shield_on_vcomp.patch puts the via of the B shield under CR and the C dummy on the VCOMP line next to the B line. LVS still matches, since the shield is only wiring, but the shield then loads VCOMP, and the fine_gain row reads −0.37 LSB at tt, −0.27 at ss_cold and −0.50 at ff_hot (the faults check of the `signoff run` above). ss_cold alone stays inside the row.
+tests/faults/shield_on_vcomp.patch puts the via of the B shield under CR and the C dummy on the VCOMP line next to the B line. LVS still matches, since the shield is only wiring, but the shield then loads VCOMP, and the fine_gain row reads −0.37 LSB at tt, −0.26 at ss_cold and −0.50 at ff_hot (the faults check of the `signoff run` above, present layout). ss_cold alone stays inside the row.
