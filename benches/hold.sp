@@ -87,7 +87,7 @@ ccmp cmp 0 10f
 .option rshunt=1e12
 * A leak of 1 Tohm from every node to ground. Without it 5 of 16 mismatch samples at tt found
 * the string's nodes singular at the operating point. It moved the nominal spread at tt by
-* 0.005 LSB (0.532 to 0.527), and at 1.5 V draws 1.5 pA, 1.5 uV over a 4 us hold on CH.
+* 0.005 LSB (0.532 to 0.527), and at 1.5 V draws 1.5 pA, about 3 uV over a 4 us hold on the 1.8 pF of CH.
 * Floating nodes
 * At time zero AZ, FBSW and SADC1 are open, so GI, GR and VCOMP have no DC path. .ic (without
 * uic, so only the operating point sees them) puts them near their levels, and the first cycle

@@ -153,3 +153,89 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - The reference is an identical follower and column line with no sampler. The column
        line is 2 pF.
      - sampler bench.
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read cell by cell and bench by bench once it converted at every
+corner on its schematic. Its CI run was repeated on a clean clone, and the conversion bench was
+run with other inputs and with its waveforms saved. A reading of the plan for the drawn slice and
+the model added C8 and C9. Each finding was a failing or unmeasured case, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The column's transitions lay about 0.45 LSB from ideal and the inputs at x.45, so x =
+       991.44 and 992.44 gave 990 and 992 (1.013 LSB against the ±1 LSB row) on a few
+       hundredths of an LSB.
+     - serious
+     - Each conversion's fractional fine trip is read from V(GR) − V(GI), less its auto-zeroed
+       value, at the fine sampling edges, against the threshold that every trip of the run
+       agrees with, plus the difference between the edge where SYNC took the trip and the first
+       edge after the crossing. CI straddles the top boundary (D1 = 30 and 31).
+     - conversion bench at every corner (rows function_typ and boundary_error);
+       tests/test_boundary.py; `make boundaries` for the middle and bottom boundaries.
+   * - C2
+     - The hold bench held each level on its own column, so the columns' mismatch entered a row
+       that removes only a column's common offset, and its figure moved 0.22 LSB with the step
+       limit.
+     - serious
+     - One column holds all five levels in five short runs of one ngspice run, with PWL phases
+       through the real level shifters and tap delays. Tightening reltol, the charge tolerance
+       or the step limit tenfold moves its figure by 0.005 LSB at most.
+     - hold bench, 16 samples at every corner (row hold_spread); `make hold-resolution` and its
+       table in the design note on the whole-circuit benches.
+   * - C3
+     - The coarse levels bowed by about 0.8 LSB through the ramp buffer's 62 dB of loop gain,
+       and the plan had no budget line for it.
+     - serious
+     - A 0.15 LSB line for the ramp path's level error in the hold budget. The buffer's loop
+       gain is now about 78 dB.
+     - ramp bench (level_spread_lsb, vcomp_level_spread_lsb) and loop bench (loop_gain_db) at
+       every corner.
+   * - C4
+     - The decision error was measured at coarse level 15 alone, while the comparator's gates
+       sit at the trip at a common mode that follows VIN.
+     - serious
+     - The comparator bench measures levels 0, 15 and 31 in every sample and judges the worst.
+       The pair's wells moved to VDDA, because level 31 failed at ff_hot with them on the tail.
+     - comparator bench, 16 samples at every corner (row decision_error).
+   * - C5
+     - A fine step glitched the bus by up to 7 mV, and CMP fell 1.4 ns after the edge before
+       the trip, 1.5 ns from taking the trip one step early.
+     - serious
+     - *to come*: the fine trip at the Gray carries with the overdrive just short of a trip.
+     - *to come*.
+   * - C6
+     - The conversion and comparator benches leaked every node to ground through 100 Gohm.
+     - minor
+     - Their floating nodes are held by .ic for the operating point alone, and the latches of
+       the level shifters and tap delays are hinted at their input states. The leak had moved
+       γ by 0.075 LSB in the comparator bench.
+     - conversion, comparator, hold and ramp benches.
+   * - C7
+     - The 1 V slew at edge 56 kicks VREF by 20 mV through the columns' 5 pF.
+     - minor
+     - VREF where SADC1 opens is measured after the slew.
+     - ramp bench (vref_recovery_lsb) at every corner.
+   * - C8
+     - The string's random error (0.65 LSB at a middle tap with 4.4 um2 units) alone spread the
+       held levels by about 1.5 LSB at 3 sigma.
+     - serious
+     - Coarse units of 900 um2 (six 30u x 5u segments) and fine units of the same length, 0.134
+       LSB at 3 sigma over levels 0, 7, 16, 24 and 31.
+     - `cells/ramp_string.py --spread 2000`; hold bench with mismatch.
+   * - C9
+     - Extraction moves γ: the drawn array puts about 15 fF more on VCOMP than the schematic's
+       estimate.
+     - serious
+     - CH is seven units and a trim unit at the array's spare site, set from γ on the extracted
+       slice.
+     - slice configuration, row fine_gain at tt, ss_cold and ff_hot.
