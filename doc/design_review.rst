@@ -187,9 +187,10 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
        that removes only a column's common offset, and its figure moved 0.22 LSB with the step
        limit.
      - serious
-     - One column holds all five levels in five short runs of one ngspice run, with PWL phases
-       through the real level shifters and tap delays. Tightening reltol, the charge tolerance
-       or the step limit tenfold moves its figure by 0.005 LSB at most.
+     - One column holds all five levels in one transient of five segments of 16 cycles, with
+       periodic PWL phases through the real level shifters and tap delays, so the five levels
+       share one mismatch draw. The resolution table is in the design note on the
+       whole-circuit benches.
      - hold bench, 16 samples at every corner (row hold_spread); `make hold-resolution` and its
        table in the design note on the whole-circuit benches.
    * - C3
@@ -218,7 +219,11 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - minor
      - Their floating nodes are held by .ic for the operating point alone, and the latches of
        the level shifters and tap delays are hinted at their input states. The leak had moved
-       γ by 0.075 LSB in the comparator bench.
+       γ by 0.075 LSB in the comparator bench. The hold, ramp and loop benches keep a leak of
+       1 Tohm, because the string's resistors left the matrix singular; it moved the hold
+       bench's nominal spread at tt by 0.005 LSB, and a copy of the conversion bench with it
+       gave the same codes and a boundary error 0.005 LSB apart (tt, working tree on top of
+       commit fd0a440).
      - conversion, comparator, hold and ramp benches.
    * - C7
      - The 1 V slew at edge 56 kicks VREF by 20 mV through the columns' 5 pF.

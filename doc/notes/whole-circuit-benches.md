@@ -92,32 +92,41 @@ of the 0.5 LSB row. Runs at tt without mismatch, on the circuit of commit 0b9be3
 | .ic, no leak, default charge tolerance, 0.2 ns step limit | 1.51265 1.29411 1.01166 0.76252 0.54395 | 1.23 |
 
 That bench also put the column-to-column mismatch of FBSW, its dummy and CH into a row that
-removes only a column's common offset. The bench now holds all five levels on one column, in
-five short runs of one ngspice run, so they share one mismatch draw. Each run starts from an
-operating point on the level above, steps to the level, opens FBSW on the next edge, jumps to
-level 31, slews to fine level 0 and swaps SADC1 and SADC2 as a conversion does, about 16 cycles
-a level. The jump matters, because a slew from the level below instead gave each level its own
-recovery of the bus and moved the fine level 0 at the read by 0.13 LSB from level to level. The phases
-are PWL sources at the logic rail through the real level shifters and tap delays. It uses the
-default charge tolerance and a 0.2 ns step limit, and the ideal levels are taps of the string
-between the voltages at its VRT and VRB pins, because the conversion is ratiometric and the
-string's 100 uA drops about 0.5 mV in the reference's 5 ohm at each pin.
+removes only a column's common offset. A second form held all five levels on one column in five
+short runs of one ngspice run; its table (working tree on top of commit 0301c3d) moved by 0.005
+LSB at most, but at the corners with mismatch 17 of its 64 runs gave no operating point
+(clean-clone CI run of commit 1dfd932).
+
+The bench now holds all five levels on one column in a single transient of five segments, so
+they share one mismatch draw. Each segment is 16 cycles: the bus steps from the level above to
+the level, FBSW opens on the next edge, the bus jumps to level 31 and slews to fine level 0, and
+SADC1 and SADC2 swap as in a conversion. The jump matters, because a slew from the level below
+gave each level its own recovery of the bus and moved the fine level 0 at the read by 0.13 LSB
+from level to level (earlier form). The phases are periodic PWL sources at the logic rail through
+the real level shifters and tap delays, and the tap bits are PWL waves built in the control
+section. The ideal levels are taps of the string between the voltages at its VRT and VRB pins,
+because the conversion is ratiometric and the string's current drops about 0.5 mV in the
+reference's 5 ohm at each pin. Before each reading the bench checks that every switch is in its
+state, that VCOMP sits on the bus before FBSW opens and B on VREF before SADC1 opens.
+
+Without a leak, 5 of 16 mismatch samples at tt found the string's nodes singular at the
+operating point. With 1 Tohm on every node all 16 ran, and the nominal spread at tt moved from
+0.532 to 0.527 LSB.
 
 Each setting tightened tenfold on its own, at tt without mismatch, on the extracted slice
-(`make hold-resolution`, working tree on top of commit 0301c3d):
+(`make hold-resolution`, working tree on top of commit fd0a440):
 
 | Settings | Errors at levels 0, 7, 16, 24, 31 (LSB) | Spread (LSB) |
 |---|---|---|
-| reltol 1e-4, charge tolerance 1e-14 C, 0.2 ns step limit (the bench) | 47.768 48.130 47.363 47.874 47.574 | 0.768 |
-| reltol 1e-5 | 47.779 48.151 47.379 47.897 47.592 | 0.772 |
-| charge tolerance 1e-15 C | 47.773 48.149 47.376 47.891 47.586 | 0.773 |
-| 0.02 ns step limit | 47.768 48.131 47.361 47.881 47.578 | 0.771 |
+| reltol 1e-4, charge tolerance 1e-14 C, 0.2 ns step limit (the bench) | 50.237 50.281 50.014 49.911 49.754 | 0.527 |
+| reltol 1e-5 | 50.242 50.295 50.027 49.926 49.768 | 0.527 |
+| charge tolerance 1e-15 C | 50.237 50.294 50.024 49.922 49.762 | 0.532 |
+| 0.02 ns step limit | 50.238 50.284 50.015 49.915 49.758 | 0.526 |
 
-The spread moves by 0.005 LSB at most, well inside the 0.1 LSB that we allow the bench. The
-common 47 LSB is the fine-phase offset, which every level shares. The bench takes 75 s of CPU
-at tt. An earlier form of the short bench, which slewed to fine level 0 from the level below,
-moved by 0.035 LSB with the step limit (copies of the bench at tt, working tree on top of
-commit 003e9f9, schematic slice).
+The spread moves by 0.005 LSB at most, inside the 0.1 LSB that we allow the bench. The common
+50 LSB is the fine-phase offset, which every level shares. The bench takes about 2.6 minutes of
+CPU at tt. The levels fall by about 0.016 LSB a level from 7 to 31; that slope, not the settling,
+is most of the 0.53 LSB, and it is open (hold_spread in signoff/pending).
 
 ## One analysis per run with d_cosim
 
