@@ -33,15 +33,6 @@ xmaz2 gr az out3 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.8
 xmdz1 gi az_b gi vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmdz2 gr az_b gr vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Gain trim on gi
-* The sampled input reaches gi through CS and the ramp reaches gr through CR, so the two inputs'
-* own capacitances set the ratio of the two paths. On the extracted slice gr carried about 2.8 fF
-* more than gi: the top boundary converted 1.41 LSB above the mid-scale conversion at tt, and 3 fF
-* added on gi moved that by -1.53 LSB, on gr by +1.31 (conversion bench, tt, working tree on top of
-* commit fd0a440). The smallest cmim (1.3 um2, about 2.2 fF) with gi on its bottom plate, drawn
-* beside xmaz1, whose wiring adds about 1.1 fF more on gi in the extraction.
-xctrim vss gi cap_cmim w=1.14u l=1.15u
-
 * Second stage
 * 15 uA, because out2 swings 0.8 V to the inverter's threshold into its drawn wiring. Fingers about
 * as narrow as the mirror's, so that xmn5 tracks their narrow-width threshold. Its width is

@@ -179,14 +179,12 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - Each conversion's fractional fine trip is read from V(GR) − V(GI), less its auto-zeroed
        value, at the fine sampling edges, against the threshold that every trip of the run
        agrees with, plus the difference between the edge where SYNC took the trip and the first
-       edge after the crossing. CI straddles the top boundary (D1 = 30 and 31). The redesigned
-       comparator and its drawn wiring then put 1.41 LSB (tt) to 2.03 LSB (ss_hot) between the
-       paths of CS and CR; a gain trim cmim on GI returns it (design note on the comparator).
-     - conversion bench at every corner (rows function_typ and boundary_error): −0.21 LSB at
-       tt, −0.32 at ss_cold, −0.36 at ss_hot, −0.78 at ff_hot (extracted slice, working tree on
-       top of commit b6edb69 with the trim of commit 6e57feb); tests/test_boundary.py;
-       `make boundaries` for the middle and bottom boundaries (design note on the whole-circuit
-       benches).
+       edge after the crossing. CI straddles the top boundary (D1 = 30 and 31).
+     - conversion bench at every corner (rows function_typ and boundary_error);
+       tests/test_boundary.py; `make boundaries` for the middle and bottom boundaries (design
+       note on the whole-circuit benches). The row is open: 1.41 LSB at tt, of which about
+       1.0 LSB is the string's 228 uA in the reference pins' 5 ohm (design note on the
+       comparator, section Design failures).
    * - C2
      - The hold bench held each level on its own column, so the columns' mismatch entered a row
        that removes only a column's common offset, and its figure moved 0.22 LSB with the step

@@ -272,7 +272,6 @@ set rows [subst {
         {fet xmdz2 hv_nmos [comparator xmdz] gr az_b gr vss}
         {fet xmdz1 hv_nmos [comparator xmdz] gi az_b gi vss}
         {fet xmaz1 hv_nmos [comparator xmaz] gi az out1 vss}
-        {cmim xctrim 1.14 1.15 vss gi}
         {fet xms hv_nmos 4 0.45 1 vin s_gate p vss}
         {fet xmr hv_nmos 2 0.45 1 p mr vref vss}
         {fet xmrp hv_pmos 2 0.4 1 p mr_b vref vdda}

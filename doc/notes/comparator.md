@@ -99,7 +99,9 @@ When FBSW opens after a coarse trip, the comparator is overdriven by up to 32 LS
 
 With the present sigma of 0.71 LSB the aim needs a mean near 4.4 LSB, about 1.3 LSB below the best of these. The second stage at 20 uA gains 0.13 LSB for 16 uW more, so it was not taken. The mirror at 1.5u did not pass LVS as drawn, because its 0.375 um fingers came out of the generator at 0.38 um, so its figure is from a layout 1% wider than its schematic. It gained nothing, while it raises the auto-zero level and so cuts the tail's headroom at level 0. A small diode-connected NMOS on out1, which lowers the first stage's gain and so its output time constant, was tried in the extracted netlist only (0.3u/0.45u and 0.3u/1u, xmn5 trimmed again): it gave 5.53 and 5.45 LSB, but its trim left +0.64 and +0.27 mV of static offset at ss_hot, which alone is worth about that much, so it was not drawn. Within the power budget the aim depends on the bus more than on the comparator, since the 45 Ω diagnostic above removes about 3 LSB. The testbench's stand-in for the ramp stays as it is, so the figure to watch is the real ramp generator's settling in the conversion testbench.
 
-**The redesigned comparator broke the boundary row.** In the clean-clone CI run of commit 1dfd932 the top boundary converted 1.41 LSB above the mid-scale conversion at tt and 2.03 LSB at ss_hot, against the ±1 LSB row, while the comparator bench gave nearly the same decision error at levels 0, 15 and 31 (3.96, 4.09 and 4.10 LSB at tt without mismatch). The error was in the input difference itself, not in the decision: the sampled input reaches GI through CS and the ramp reaches GR through CR, and the extraction put about 2.1 fF more wiring on GR than on GI (37.7 against 35.6 fF), with the larger pair's gates on top. Copies of the conversion bench at tt with 3 fF added on GI or on GR moved the error by −1.53 and +1.31 LSB, so it is a ratio of the two paths (working tree on top of commit fd0a440). A minimum cmim at the end of the row first put 6.4 fF on GI, 3.6 fF of it wiring, and moved the error to −1.50 LSB. The trim is now the smallest cmim the deck allows (1.14 um × 1.15 um; 1.14 um square is under the 1.30 um2 minimum) beside xmaz1, with GI on its bottom plate so that the Metal6 strap sits on VSS; it adds about 3.3 fF to GI in the extraction. The conversion bench then gives −0.21 LSB at tt, −0.32 at ss_cold, −0.36 at ss_hot and −0.78 at ff_hot (`signoff sim signoff/adc.toml conversion --corner C`, working tree on top of commit b6edb69 with the trim that commit 6e57feb holds).
+**A gain trim on GI fixed the boundary row in the wrong block.** In the clean-clone CI run of commit 1dfd932 the top boundary converted 1.41 LSB above the mid-scale conversion at tt and 2.03 LSB at ss_hot, against the ±1 LSB row, while the comparator bench, whose ramp is an ideal source, gave nearly the same decision error at levels 0, 15 and 31 (3.96, 4.09 and 4.10 LSB at tt without mismatch). Copies of the conversion bench at tt with 3 fF added on GI or on GR moved the error by −1.53 and +1.31 LSB, so a capacitor on GI can set the ratio of the CS and CR paths (working tree on top of commit fd0a440). We drew the smallest cmim that the deck allows (1.14 um × 1.15 um, 1.3 um2) beside xmaz1 with GI on its bottom plate, about 3.3 fF on GI after extraction, and the conversion bench then gave −0.21 LSB at tt, −0.32 at ss_cold, −0.36 at ss_hot and −0.78 at ff_hot (commit 6e57feb). But the comparator bench over 16 samples at ss_hot went from 7.995 to 9.03 LSB against the 8 LSB row: level 0 rose by about 1.5 LSB and level 31 fell, because the trim unbalances a pair of paths that were balanced. The trim was reverted.
+
+The error lies in the ramp generator's reference, not in the slice. The halved string draws 228 uA through the 5 ohm that the benches give the chip's reference buffer at each pin, so VRT sits 1.14 mV low and VRB 1.14 mV high at tt (operating point of the conversion bench), and the span is 0.22 % short. Over the 465 LSB between the mid-scale and the top conversions that is 1.0 LSB. Against ideal codes taken between the voltages at the VRT and VRB pins, as the hold bench takes its ideal levels, the same run gives 0.41, 0.20 and 0.25 LSB at the three top conversions (tt, the run of the CI's commit without the trim, working tree on top of commit fd0a440). The row is judged against the input as the bench applies it, so it stays open in signoff/pending; what would close it is a string current back near 100 uA or a reference of lower impedance, and neither was run.
 
 **The decision error at level 31 failed at ff_hot.** The earlier comparator gave 3.2 LSB without mismatch at level 15, but 8.1 LSB over 16 samples, set by level 31, because the pair was almost out of saturation with its gates 0.53 V below out1. The wells now sit on VDDA (see Sizes).
 
