@@ -9,7 +9,7 @@ Column ADC: back-to-back conversions, mid-scale then three across a coarse bound
 * the top boundary (D1 = 30 and 31), where the decision is forced at edge 56 and the bus then
 * rises by 1 V.
 .param boundary=31 spread=12
-.param x0=527.5 x1={32*boundary - spread + 0.5} x2={32*boundary + 0.5} x3={32*boundary + spread + 0.5}
+.param x0=527.5 x1={32*boundary-spread+0.5} x2={32*boundary + 0.5} x3={32*boundary+spread+0.5}
 .param period=20n conversion={128*period}
 * reset is released so that cycle 0 of the first conversion starts at the edge at t0
 .param t0=70n

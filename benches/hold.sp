@@ -225,7 +225,9 @@ while segment_index < 5
   end
 
   * switch states: VCOMP on the bus before FBSW opens, B on VREF before SADC1 opens, B on the
-  * bus at the read
+  * bus at the read. A switch in the wrong state leaves tens of mV; at ss_hot VCOMP still trails
+  * the bus by about 2 mV where FBSW opens (the open settling row), which belongs in the figure,
+  * so the check allows 10 mV.
   let before_open = start + 4*period
   let before_release = start + 12*period
   meas tran vcomp_open find v(xadc.xslice.vcomp) at=$&before_open
@@ -234,7 +236,7 @@ while segment_index < 5
   meas tran vref_release find v(vref) at=$&before_release
   meas tran b_read find v(xadc.xslice.b) at=$&read_at
   meas tran bus_read find v(ramp) at=$&read_at
-  if abs(vcomp_open - bus_open) > 2m | abs(b_release - vref_release) > 2m | abs(b_read - bus_read) > 2m
+  if abs(vcomp_open - bus_open) > 10m | abs(b_release - vref_release) > 10m | abs(b_read - bus_read) > 10m
     echo "error: a switch of the slice is in the wrong state at level $&level"
     quit 1
   end
