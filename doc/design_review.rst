@@ -79,8 +79,9 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - the loop bench prints the systematic part of the shift at every corner (fine_window_shift_lsb).
        Operating points of the two buffers over 100 seeds in plain ngspice gave 3.31 LSB at
        3 sigma, still above the 3 LSB line (design note on the ramp buffers, section "Offset
-       budget from mismatch runs"); this line is open. *To come*: the 16-sample run under
-       signoff at every corner, and a whole-circuit run at ss_cold with the worst sample.
+       budget from mismatch runs"); this line is open. The loop bench runs 16 samples at every
+       corner under signoff (row fine_window_shift, open). The whole-circuit run at ss_cold
+       with the worst buffer and comparator samples is *to come*.
    * - R8
      - Read at GI after MR closes, the held sample carries the gate capacitance of the
        comparator (22 to 60 fF over ±0.5 V), which alone limits SFDR to 44 to 54 dB.
@@ -100,7 +101,8 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - minor
      - Select bits in Gray order, so one bit changes per step.
      - sequencer testbench decodes the Gray codes; ramp bench on odd-to-even and
-       mid-tree steps. The hold bench at odd and even levels at ss_cold is *to come*.
+       mid-tree steps. The hold bench holds odd (7, 31) and even (0, 16, 24) levels at every
+       corner with 16 samples, ss_cold among them.
    * - R11
      - γ moves by about 0.5 % over the corners, 0.17 to 0.4 LSB at each boundary.
      - minor
@@ -123,7 +125,8 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - Kickback is benign only with GI on the output side of the first stage's mirror.
      - minor
      - GI drives the mirror's output side.
-     - comparator bench checks the un-trip at the fine start. The ss_cold run is *to come*.
+     - comparator bench checks the un-trip at the fine start (fine_untrip) at every corner,
+       ss_cold among them.
    * - R15
      - About 600 PSP devices give 3 to 12 minutes a whole-circuit run, near the CI aim.
      - minor

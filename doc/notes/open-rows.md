@@ -1,0 +1,68 @@
+# Open rows and their attempts
+
+The transistor rows that still miss their limits on the extracted slice, with the best figure,
+what sets it and the attempts made so far. Every one stands in signoff/pending. None is
+declared out of reach: the rows with three recorded attempts stay open until the whole
+specification is built, and the boundary rows have one attempt.
+
+## hold_spread (at most 0.5 LSB, 3 sigma of 16 samples)
+
+0.67 LSB at tt, 0.83 at ss_cold, 2.60 at ss_hot and 1.08 at ff_hot (hold bench under `signoff
+sim signoff/adc.toml hold --corner C -j 2`, tt on the working tree on top of commit 1dfd932, the
+other corners on top of commit fde9b7b with the switch-state check of commit b6f95ff). Without
+mismatch tt gives 0.53 LSB, mostly a fall of about 0.016 LSB a level from level 7 to level 31
+(table in the design note on the whole-circuit benches). At ss_hot VCOMP still trails the bus by
+about 2 mV where FBSW opens, the same lag that keeps ramp_settling open.
+
+1. An FBSW dummy that turns off with FBSW, driven late from fbsw_b, so that its charge cancels
+   FBSW's own level dependence (design note on the column slice, section A dummy that cancels).
+2. The dummy narrowed to 0.2 um from the held levels of the extracted slice on a stiff bus
+   (commit 62fda64): 0.025 LSB of spread at tt and 0.27 at ff_hot on that bus.
+3. The ramp path: the buffer's mirror at 80 um × 3 um for its level bow, 78 dB of loop gain,
+   and the string at half its resistance so that its taps recover from each Gray step (design
+   notes on the ramp buffers, section Level error of the ramp path, and on the ramp string,
+   section Half the string resistance).
+
+## ramp_settling (at most 20 ns)
+
+21.7 ns at ss_hot; 14.5 at tt, 18.4 at ss_cold and 18.8 at ff_hot (ramp bench, `signoff sim
+signoff/adc.toml ramp --corner C`, the ramp bench of commit f498c56 on the slice of commit 1dfd932). VCOMP trails the bus
+through FBSW and SADC1 into about 1.8 pF of CH, with a time constant of 3.8 ns at ss_hot.
+
+1. A faster buffer (200 uA first stage): 17.5 ns at ss_hot, but 52 degrees of phase margin at
+   ff_hot, below ramp_stability.
+2. A larger nulling resistor: the zero below the crossover left a doublet tail of 21.6 to
+   25.8 ns at ss_hot.
+3. Select lines skewed for make-before-break: 20.7 ns at tt and 28.1 ns at ss_hot.
+
+(Design note on the ramp buffers, sections A faster ramp buffer, Level error of the ramp path
+and Settling of the tap path.) A wider SADC1 (16u/32u in place of 4u/8u) cut ss_hot from 21.5
+to 19.8 ns on the schematic slice in a copy of the bench; it is not drawn, and its effect on
+the fine gain and the decision error is not run.
+
+## vcomp_level_spread (at most 0.2 LSB, project row)
+
+0.23 LSB at tt, 0.27 at ss_cold, 1.03 at ss_hot and 0.33 at ff_hot (ramp bench, same runs as
+above). Three changes to the tap tree failed: switches twice as wide, switches half as wide, and
+dummy gates that give every select line the load of bit 0 (design note on the ramp string,
+section Half the string resistance).
+
+## fine_window_shift (within ±3 LSB, 3 sigma of 16 samples, project row)
+
+3.73 to 4.06 LSB over the corners (loop bench on the extracted slice, working tree on top of
+commit b1c7968); 200 seeds in plain ngspice give 2.75 LSB. The pair in four instances with a
+wide mirror, the mirror trimmed for the systematic offset, and a larger VREF pair and mirror are
+the three attempts (design note on the ramp buffers, section Fine-window shift).
+
+## function_typ and boundary_error (within ±1 LSB)
+
+1.41 LSB at tt and 0.96 to 2.03 LSB over the corners (clean-clone CI run of commit 1dfd932).
+About 1.0 LSB at tt is the ramp generator's reference, not the slice: the string draws 228 uA
+through the 5 ohm that the benches give the chip's reference buffer at each pin, and against
+ideal codes at the pin voltages the same run gives 0.41 LSB. One attempt, a gain trim on GI,
+met the rows (0.21 to 0.78 LSB) but moved the decision error to 9.03 LSB at ss_hot, and was
+reverted (design note on the comparator, section Design failures).
+
+## Conversion bench time (aim of 5 minutes of CPU at tt)
+
+9.1 minutes of CPU at tt (design note on the whole-circuit benches, section Run time).
