@@ -30,8 +30,10 @@ hold-resolution: rtl string layout
 # each block's shortest bench at the crossings of the ranges beyond the sign-off corners
 CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
 crossings: rtl string layout
-	signoff sim sweeps/crossings.toml ramp loop noise hold comparator sampler --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
-	cat build/sweeps/crossings/spec/table.md
+# (a missed row makes signoff sim exit non-zero; the table is printed first, then that status kept)
+	signoff sim sweeps/crossings.toml ramp loop noise hold comparator sampler --corner $(CROSSINGS) \
+	    --samples 0 -j 4 --out build/sweeps/crossings; status=$$?; \
+	    cat build/sweeps/crossings/spec/table.md && exit $$status
 
 # sequencer image for d_cosim
 rtl:
