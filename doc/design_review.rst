@@ -35,7 +35,8 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - The bus parks at 1.5 V in cycles 16 to 23 and steps to level 0 at edge 24, so every
        level arrives by the same 31.25 mV step.
      - conversion bench, back to back from the parking level, later conversions judged;
-       hold bench with level 0. Conversions at x = 31.5 and 32.5 at ss_cold are *to come*.
+       hold bench with level 0; `make boundaries` converts x = 31.5, 32.5 and 33.5 at ss_cold:
+       −1.017 LSB, the reference pins' drop (design note on the whole-circuit benches).
    * - R3
      - A plain NMOS FBSW has 0.4 V of overdrive at level 0 and 1.5 V at level 31 at 3.0 V and
        −20 C. Narrow, it lags; wide, it injects level-dependent charge. The best width

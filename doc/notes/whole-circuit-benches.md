@@ -61,6 +61,25 @@ The CI bench straddles the top coarse boundary (D1 = 30 and 31), where the decis
 edge 56 and the bus then rises by 1 V. `make boundaries` runs the middle boundary (x = 383.5,
 384.5, 385.5) at tt and the bottom one (x = 31.5, 32.5, 33.5) at ss_cold.
 
+## Middle and bottom boundaries
+
+`make boundaries` converts the mid-scale input and then three inputs 1 LSB apart across the
+middle boundary (D1 = 11 and 12) at tt and across the bottom one (x = 31.5, 32.5 and 33.5, D1 = 0
+and 1, review row R2) at ss_cold, on the extracted slice (working tree on top of commit b6f95ff):
+
+| Boundary, corner | x (LSB) | Codes | Resolved (LSB) | boundary_error (LSB) | Against the pin voltages (LSB) |
+|---|---|---|---|---|---|
+| middle, tt | 527.46, 383.46, 384.46, 385.46 | 532, 388, 389, 390 | 532.650, 388.411, 389.381, 390.352 | −0.301 | about +0.03 |
+| bottom, ss_cold | 527.46, 31.46, 32.46, 33.46 | 532, 36, 36, 37 | 532.940, 36.031, 36.969, 37.932 | −1.017 | 0.091 |
+
+The bottom boundary misses the ±1 LSB row by 0.017 LSB. Its error has the sign and the size of
+the reference pins' drop: the string's current through the 5 ohm at each pin puts VRT 1.04 mV
+low and VRB 1.04 mV high at ss_cold (operating point of the run), a span 0.2 % short, which over
+the 496 LSB between the mid-scale and the bottom conversions is 1.1 LSB. Against ideal codes
+taken between the pin voltages the errors are 0.09, 0.03 and −0.01 LSB. The top boundary shows the
+same drop with the other sign (design note on the open rows). The codes run five above ideal,
+the column's common offset, and the D2 of 20 and 21 show the fine window's redundancy at work.
+
 ## Operating points on the extracted slice
 
 On the extracted slice the conversion bench stopped at the first coarse step at 552 ns with
