@@ -69,7 +69,7 @@ and 1, review row R2) at ss_cold, on the extracted slice (working tree on top of
 
 | Boundary, corner | x (LSB) | Codes | Resolved (LSB) | boundary_error (LSB) | Against the pin voltages (LSB) |
 |---|---|---|---|---|---|
-| middle, tt | 527.46, 383.46, 384.46, 385.46 | 532, 388, 389, 390 | 532.650, 388.411, 389.381, 390.352 | −0.301 | about +0.03 |
+| middle, tt | 527.46, 383.46, 384.46, 385.46 | 532, 388, 389, 390 | 532.650, 388.411, 389.381, 390.352 | −0.301 | 0.076 |
 | bottom, ss_cold | 527.46, 31.46, 32.46, 33.46 | 532, 36, 36, 37 | 532.940, 36.031, 36.969, 37.932 | −1.017 | 0.091 |
 
 The bottom boundary misses the ±1 LSB row by 0.017 LSB. Its error has the sign and the size of
