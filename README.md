@@ -31,33 +31,45 @@ the logic at 1.08 to 1.32 V. The input spans 1.0 to 2.0 V.
 
 ## Results
 
-All figures below come from the schematic: transistor netlists with estimated wire loads, no
-layout extracted. They were printed by `signoff run signoff/adc.toml` in the CI run of commit 785e7d9
-on a clean clone (2026-12-23, 2946 s of wall time);
-mismatch rows give 3 sigma of 16 samples. Corners: tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V),
-ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
+The rows of `signoff run signoff/adc.toml` in the CI run of commit 9cfd909 on a clean clone
+(2026-12-23, 2358 s of wall time, verdict SIGNOFF OPEN). Sampler, comparator and ramp-hold
+network run as the drawn column slice, extracted with its capacitances; the ramp generator, bias,
+level shifters and tap delays run as schematics (signoff's table labels every row "on the
+schematic" for that reason). The comparator noise is an estimate from .noise on the comparator's
+schematic. Mismatch rows give 3 sigma of 16 samples about the mean, the upper end shown. Corners:
+tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V), ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ: boundary conversions against ideal, LSB | ≤ 1 | 0.004 | | | | met |
-| boundary_error, LSB | ≤ 1 | 0.004 | 0.004 | 0.003 | 0.004 | met |
-| power, mW | ≤ 5 | 3.08 | | | | met |
-| decision_error, LSB (3 sigma) | ≤ 8 | 5.43 | 5.38 | 6.04 | 5.92 | met |
-| hold_spread, LSB (3 sigma) | ≤ 0.5 | 2.85 | 2.58 | 5.06 | 2.81 | open |
-| sampler_sfdr, dB | ≥ 68 (stretch 74) | 79.9 | 80.5 | 78.8 | 77.7 | met |
-| comparator_noise, uV | ≤ 250 | 218.0 | 225.2 | 260.5 | 203.2 | open |
-| ramp_settling, ns | ≤ 20 | 16.9 | 20.1 | 22.2 | 17.0 | open |
-| ramp_stability, deg | ≥ 60 | 70.3 | 76.0 | 74.7 | 62.3 | met |
-| vref_stability, deg | ≥ 60 | 83.9 | 83.8 | 85.0 | 83.8 | met |
+| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.414 | | | | open |
+| boundary_error, LSB (extracted) | ≤ 1 | 1.414 | 1.223 | 2.029 | 0.961 | open |
+| power, mW (extracted) | ≤ 5 | 4.36 | | | | met |
+| decision_error, LSB, 3 sigma (extracted) | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | met |
+| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.83 | 2.60 | 1.08 | open |
+| sampler_sfdr, dB (extracted) | ≥ 68 (stretch 74) | 79.6 | 79.5 | 76.4 | 82.2 | met |
+| comparator_noise, uV (comparator schematic) | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | met |
+| ramp_settling, ns (extracted) | ≤ 20 | 14.5 | 18.4 | 21.7 | 18.8 | open |
+| ramp_stability, deg | ≥ 60 | 68.7 | 75.5 | 71.9 | 60.7 | met |
+| vref_stability, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | met |
+| fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | 3.46 | | | | open |
+| vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.23 | 0.27 | 1.03 | 0.33 | open |
+| vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.006 | 0.001 | 0.000 | 0.004 | met |
 
-The model rows (DNL, missing codes, INL, SNDR, agreement), the logic rows and the flow rows have
-no bench yet and stand open in `signoff/pending`, as do the drawn slice and the four planted
-faults. The conversion bench gives codes 526, 382, 383 and 384 at tt for x = 527.45, 383.46,
-384.46 and 385.46, one LSB below the ideal codes at every input, so its boundary error after the
-mid-scale offset is 0.004 LSB. It takes 10 minutes of CPU at tt (`signoff sim` of that bench at
-commit 0b9be3c), twice the 5 minute aim. The hold bench's own numerical resolution is about
-0.3 LSB, so its figures are not yet precise against the 0.5 LSB row (design note on the
-whole-circuit benches).
+The planted bias fault (the IBIAS diode drawn 1 um long) is caught by ramp_stability at ff_hot
+(55.8 degrees). The drawn slice signs off on its own (`signoff run signoff/slice.toml`: zero DRC
+errors in the kit's KLayout deck, LVS match, fine gain within ±0.3 LSB at tt, ss_cold and ff_hot,
+and its layout fault caught). It measures 168.5 um × 175.9 um, **29,643 um²**.
+
+![Column slice as drawn by layout/slice.tcl](doc/slice_layout.png)
+
+About 1.0 LSB of the boundary error at tt is the ramp string's 228 uA through the 5 ohm that the
+benches give the chip's reference buffer at each pin; against ideal codes at the pin voltages the
+same conversions are within 0.41 LSB at the top boundary and 0.09 LSB at the bottom one (design
+notes on the comparator and on the whole-circuit benches). The open rows, their best figures and
+the attempts made are in the design note on the open rows; the crossings beyond the four corners
+are in the design note on the crossings. The model rows (DNL, missing codes, INL, SNDR,
+agreement), the logic rows and the flow rows have no bench yet and stand open in
+`signoff/pending`. The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5.
 
 ## Set-up
 
