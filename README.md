@@ -38,6 +38,9 @@ level shifters and tap delays run as schematics (signoff's table labels every ro
 schematic" for that reason). The comparator noise is an estimate from .noise on the comparator's
 schematic. Mismatch rows give 3 sigma of 16 samples about the mean, the upper end shown. Corners:
 tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V), ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
+The fine-window shift at ss_cold, ss_hot and ff_hot comes from the CI run of commit a5f247c
+(2769 s), which added those corners to its row and gave every other figure unchanged; its
+mean-less-3-sigma end is shown where it too lies outside.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +54,7 @@ tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V), ss_hot (85 C, 3.0 V), ff_hot (85 C, 
 | ramp_settling, ns (extracted) | ≤ 20 | 14.5 | 18.4 | 21.7 | 18.8 | open |
 | ramp_stability, deg | ≥ 60 | 68.7 | 75.5 | 71.9 | 60.7 | met |
 | vref_stability, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | met |
-| fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | 3.46 | | | | open |
+| fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | 3.46 | 3.45 | 3.74 | 3.48 (−3.15) | open |
 | vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.23 | 0.27 | 1.03 | 0.33 | open |
 | vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.006 | 0.001 | 0.000 | 0.004 | met |
 

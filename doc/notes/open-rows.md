@@ -49,8 +49,8 @@ section Half the string resistance).
 
 ## fine_window_shift (within ±3 LSB, 3 sigma of 16 samples, project row)
 
-3.73 to 4.06 LSB over the corners (loop bench on the extracted slice, working tree on top of
-commit b1c7968); 200 seeds in plain ngspice give 2.75 LSB. The pair in four instances with a
+3.46 LSB at tt, 3.45 at ss_cold, 3.74 at ss_hot and 3.48 at ff_hot, mean plus 3 sigma
+(CI run of commit a5f247c, extracted slice); 200 seeds in plain ngspice give 2.75 LSB. The pair in four instances with a
 wide mirror, the mirror trimmed for the systematic offset, and a larger VREF pair and mirror are
 the three attempts (design note on the ramp buffers, section Fine-window shift).
 
