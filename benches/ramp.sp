@@ -4,8 +4,8 @@
 * VCOMP floats while FBSW is open at the start, so the operating point holds the slice's floating
 * nodes through .ic (without uic, so only the operating point sees them). The slow corners need more
 * than the default 100 iterations.
-* The string's resistors (the kit's rppd, with a thermal node each) left the matrix singular at ff_hot
-* with the half-resistance string; gmin stepping then ended on a point that is not a solution: the
+* With the half-resistance string the operating point at ff_hot found the matrix singular at a node
+* of the string (xstring.coarse11_1); gmin stepping then ended on a point that is not a solution: the
 * VREF tap moved 11 mV in the first 10 ns and VREF, held by the buffer's slow offset loop, stayed
 * 13 mV off it. A 1 Tohm leak on every node gives the operating point its solution (VREF 0.08 mV
 * from its tap at t = 0) and draws 1.5 pA at 1.5 V.

@@ -226,8 +226,9 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - minor
      - Their floating nodes are held by .ic for the operating point alone, and the latches of
        the level shifters and tap delays are hinted at their input states. The leak had moved
-       γ by 0.075 LSB in the comparator bench. The hold, ramp and loop benches keep a leak of
-       1 Tohm, because the string's resistors left the matrix singular; it moved the hold
+       γ by 0.075 LSB in the comparator bench. The hold and ramp benches keep a leak of 1 Tohm,
+       because the operating point found the string's nodes singular (the loop bench keeps
+       its own, design note on the ramp benches); it moved the hold
        bench's nominal spread at tt by 0.005 LSB, and a copy of the conversion bench with it
        gave the same codes and a boundary error 0.005 LSB apart (tt, working tree on top of
        commit fd0a440).

@@ -67,12 +67,15 @@ and its layout fault caught). It measures 168.5 um × 175.9 um, **29,643 um²**.
 
 About 1.0 LSB of the boundary error at tt is the ramp string's 228 uA through the 5 ohm that the
 benches give the chip's reference buffer at each pin; against ideal codes at the pin voltages the
-same conversions are within 0.41 LSB at the top boundary and 0.09 LSB at the bottom one (design
-notes on the comparator and on the whole-circuit benches). The open rows, their best figures and
+same conversions are within 0.41 LSB at the top boundary (tt, conversion bench on the working
+tree on top of commit fd0a440) and 0.09 LSB at the bottom one (ss_cold, `make boundaries` on top
+of commit b6f95ff), both on the extracted slice (design notes on the comparator and on the
+whole-circuit benches). The open rows, their best figures and
 the attempts made are in the design note on the open rows; the crossings beyond the four corners
 are in the design note on the crossings. The model rows (DNL, missing codes, INL, SNDR,
 agreement), the logic rows and the flow rows have no bench yet and stand open in
-`signoff/pending`. The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5.
+`signoff/pending`. The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5 (`signoff sim` of that
+bench at tt, working tree on top of commit 0301c3d).
 
 ## Set-up
 

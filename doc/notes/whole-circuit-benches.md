@@ -78,7 +78,7 @@ low and VRB 1.04 mV high at ss_cold (operating point of the run), a span 0.2 % s
 the 496 LSB between the mid-scale and the bottom conversions is 1.1 LSB. Against ideal codes
 taken between the pin voltages the errors are 0.09, 0.03 and −0.01 LSB. The top boundary shows the
 same drop with the other sign (design note on the open rows). The codes run five above ideal,
-the column's common offset, and the D2 of 20 and 21 show the fine window's redundancy at work.
+the column's common offset; x = 31.46 and 32.46 both gave code 36 (resolved 36.03 and 36.97).
 
 ## Operating points on the extracted slice
 
@@ -124,9 +124,11 @@ gave each level its own recovery of the bus and moved the fine level 0 at the re
 from level to level (earlier form). The phases are periodic PWL sources at the logic rail through
 the real level shifters and tap delays, and the tap bits are PWL waves built in the control
 section. The ideal levels are taps of the string between the voltages at its VRT and VRB pins,
-because the conversion is ratiometric and the string's current drops about 0.5 mV in the
-reference's 5 ohm at each pin. Before each reading the bench checks that every switch is in its
-state, that VCOMP sits on the bus before FBSW opens and B on VREF before SADC1 opens.
+because the conversion is ratiometric and the string's 228 uA drops about 1.1 mV in the
+reference's 5 ohm at each pin. Before each reading the bench checks, within 10 mV, that VCOMP
+sits on the bus before FBSW opens, B on VREF before SADC1 opens and B on the bus at the reading:
+a switch in the wrong state leaves tens of mV, while at ss_hot VCOMP still trails the bus by about
+2 mV where FBSW opens, which 9 of 16 samples failed with a 2 mV check.
 
 Without a leak, 5 of 16 mismatch samples at tt found the string's nodes singular at the
 operating point. With 1 Tohm on every node all 16 ran, and the nominal spread at tt moved from
@@ -143,9 +145,9 @@ Each setting tightened tenfold on its own, at tt without mismatch, on the extrac
 | 0.02 ns step limit | 50.238 50.284 50.015 49.915 49.758 | 0.526 |
 
 The spread moves by 0.005 LSB at most, inside the 0.1 LSB that we allow the bench. The common
-50 LSB is the fine-phase offset, which every level shares. The bench takes about 2.6 minutes of
-CPU at tt. The levels fall by about 0.016 LSB a level from 7 to 31; that slope, not the settling,
-is most of the 0.53 LSB, and it is open (hold_spread in signoff/pending).
+50 LSB is the fine-phase offset, which every level shares. A run at tt took about 2.6 minutes
+of wall time beside five other runs on eight cores. The levels fall by about 0.016 LSB a level
+from 7 to 31, which is most of the 0.53 LSB, and it is open (hold_spread in signoff/pending).
 
 ## One analysis per run with d_cosim
 
