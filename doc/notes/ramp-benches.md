@@ -42,3 +42,15 @@ CH keeps VCOMP, not the bus, so the ramp bench also reads VCOMP 0.1 ns before ea
 The bench's VCOMP lags the bus by a time constant of FBSW and SADC1 with CH. We measured that floor by replacing the ramp buffer with an ideal stepped source in a copy of the bench (analysis only, not part of the project). With each level arriving 3 ns after its edge in 1 ns, VCOMP trails the bus by 0.04 to 0.05 LSB at tt (0.012 LSB of spread) and by 0.30 to 0.39 LSB at ss_hot (0.093 LSB of spread), because FBSW's resistance rises with the level. VCOMP's time constant is about 2.6 ns at tt and 3.8 ns at ss_hot, so at ss_hot every nanosecond that the bus arrives later multiplies the lag by 1.3.
 
 The loop bench keeps its 1 Tohm leak. Without it the operating point converges on the extracted slice at all four corners and every figure moves by less than 0.001 LSB or 0.002 degree (`signoff sim` of the loop bench with and without the leak, `--samples 0`, working tree on top of commit c47a13e).
+
+## Operating point with the half-resistance string
+
+In the clean-clone CI run of commit 1dfd932 the ramp bench stopped at ff_hot with VREF 12.9 mV off
+its tap before the ramp, so ramp_settling, vcomp_level_spread and vref_recovery had no value
+there. The operating point had found the matrix singular at a node of the string
+(xstring.coarse11_1), and gmin stepping ended on a point that is not a solution: in the
+transient the VREF tap moved by 11 mV within 10 ns, and VREF, held by the buffer's slow offset
+loop, stayed 13 mV above it. A 1 Tohm leak on every node gives the operating point its solution
+(VREF 0.08 mV from its tap at t = 0), and the four corners then gave 14.5, 18.4, 21.7 and 18.8 ns
+of settling and 0.006, 0.001, 0 and 0.004 LSB of VREF recovery (`signoff sim signoff/adc.toml
+ramp --corner C`, the bench of commit f498c56; the same in the CI run of commit 9cfd909).
