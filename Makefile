@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion boundaries hold-resolution crossings rtl string layout test tb check signoff
+.PHONY: all conversion boundaries carries load-cut redundancy hold-resolution crossings rtl string layout test tb check signoff
 
 all: conversion
 
@@ -19,6 +19,41 @@ boundaries: rtl string layout
 	$(PYTHON) measure/boundary.py --table build/sweeps/middle/spec/conversion/tt_*
 	signoff sim signoff/adc.toml conversion --corner ss_cold --at boundary=1 --at spread=1 --out build/sweeps/bottom
 	$(PYTHON) measure/boundary.py --table build/sweeps/bottom/spec/conversion/ss_cold_*
+
+# the fine trip at the Gray carries at ss_cold and ss_hot: each run is the mid-scale conversion and
+# three inputs whose crossing falls next to a carry of Gray bit 4 or 5 (levels 16, 32 and 48), or
+# next to plain levels for the comparator's own threshold (design note on the fine trip at the carries)
+CARRY_RUNS := ss_cold:first:507.67,523.67,986.72 ss_cold:level32:523.52,523.32,523.12 \
+    ss_cold:level48:507.37,507.15,506.92 ss_cold:plain:527.67,531.67,535.67 \
+    ss_hot:first:507.85,523.85,986.85 ss_hot:level16_32:506.49,522.32,521.32
+carries: rtl string layout
+	@for run in $(CARRY_RUNS); do \
+	    corner=$${run%%:*}; rest=$${run#*:}; name=$${rest%%:*}; inputs=$${rest#*:}; \
+	    x1=$${inputs%%,*}; rest=$${inputs#*,}; x2=$${rest%%,*}; x3=$${rest#*,}; \
+	    out=build/sweeps/carries/$${corner}_$$name; \
+	    signoff sim signoff/adc.toml conversion --corner $$corner --samples 0 \
+	        --at x1=$$x1 --at x2=$$x2 --at x3=$$x3 --out $$out >/dev/null; \
+	    echo "$$corner $$name: x1..x3 = $$inputs"; \
+	    $(PYTHON) measure/boundary.py --table $$out/spec/conversion/$${corner}_* || exit 1; \
+	done
+
+# half of the other columns' load cut from the bus at edge 40, against the unchanged bench, at tt
+load-cut: rtl string layout
+	mkdir -p build/sweeps/load_cut
+	patch -s -o build/sweeps/load_cut/conversion.sp benches/conversion.sp sweeps/load_cut.patch
+	signoff sim signoff/adc.toml conversion --corner tt --samples 0 --out build/sweeps/load_cut/reference
+	$(PYTHON) measure/boundary.py --table build/sweeps/load_cut/reference/spec/conversion/tt
+	signoff sim sweeps/load_cut.toml load_cut --corner tt --samples 0 --out build/sweeps/load_cut/cut_40
+	$(PYTHON) measure/boundary.py --table build/sweeps/load_cut/cut_40/spec/load_cut/tt
+
+# the redundancy in total at ss_cold, 16 mismatch samples of the whole circuit: three inputs just
+# below the middle boundary's coarse decision, where a late coarse trip pushes D2 towards 63
+redundancy: rtl string layout
+	signoff sim signoff/adc.toml conversion --corner ss_cold --samples 16 -j 4 --at x1=380.3 --at x2=381.8 \
+	    --at x3=383.3 --out build/sweeps/redundancy
+	@for folder in build/sweeps/redundancy/spec/conversion/ss_cold_*; do \
+	    echo "$$folder"; $(PYTHON) measure/boundary.py --table $$folder || exit 1; \
+	done
 
 # the hold bench at tt without mismatch, with each simulator setting tightened tenfold in turn
 hold-resolution: rtl string layout

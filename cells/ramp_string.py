@@ -17,6 +17,12 @@ COARSE_UNITS = 30
 FINE_UNITS = 93
 FINE_PER_COARSE = 31
 TREE_BITS = 6
+# Gray bits whose switches get a half-width dummy on their child node, against the select edge's
+# kick into the subtree that a carry connects: bits 4 and 5 in both trees, and bit 3 in the fine
+# tree alone, because in the coarse tree its dummies cost the ramp buffer 0.75 degrees of phase
+# margin at ff_hot, where it has 0.8 to spare (design note on the fine trip at the carries)
+DUMMY_BITS = (4, 5)
+FINE_DUMMY_BITS = (3,)
 PARKING_ADDRESS = 0b100000
 VREF_FINE_NODE = 31
 PARKING_FINE_NODE = 62
@@ -168,6 +174,13 @@ def tree(prefix, leaves, widths, length):
                 gate = f"tap{bit}" if value else f"tap{bit}_b"
                 lines.append(mos(f"x{prefix}{level}_{child}", parent_node, gate, child_node,
                                  widths[bit], length))
+                if bit in DUMMY_BITS or (prefix == "ftree" and bit in FINE_DUMMY_BITS):
+                    # half-width dummy on the child node, gated by the other select line: its
+                    # gate edge and channel charge cancel what the switch's own gate puts on the
+                    # child node before it conducts (design note on the fine trip at the carries)
+                    other = f"tap{bit}_b" if value else f"tap{bit}"
+                    lines.append(mos(f"xd{prefix}{level}_{child}", child_node, other, child_node,
+                                     widths[bit] / 2, length))
             wire = WIRE_FF_PER_UM * (max(centres) - min(centres) + LOCAL_WIRE_UM)
             loads.append(f"cw_{parent_node} {parent_node} vss {fmt(wire)}f")
     return lines, loads
@@ -214,7 +227,11 @@ def netlist(args):
     out += ["",
             "* coarse tree; the leaves stay narrow because one select line drives 49 of them across both",
             "* trees. The upper levels are kept moderate too, because a toggling switch there dumps its",
-            "* channel charge into a whole subtree, and the string takes several ns to drain it."]
+            "* channel charge into a whole subtree, and the string takes several ns to drain it.",
+            f"* Each switch of Gray bits {', '.join(str(bit) for bit in DUMMY_BITS)} (and {', '.join(str(bit) for bit in FINE_DUMMY_BITS)} in the fine tree) has a half-width dummy (xd) with source and drain on",
+            "* its child node, gated by the other select line. Without it the select edge kicked the",
+            "* child node by about 60 mV before the switch conducted, the tree's output 10 mV past the new",
+            "* level, and the fine trip at the carry came one edge late at ss_hot."]
     lines, coarse_loads = tree("ctree", coarse_leaves(), widths, args.switch_length)
     out += lines
     out += ["", "* fine tree, sized as the coarse tree"]

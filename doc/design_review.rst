@@ -26,8 +26,9 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - VREF is buffered (vref_buffer with its own decoupling), and the 5 pF standing for the
        other columns sits between the bus and VREF.
      - hold bench on the real string, buffers and sequence, level 0 among its five levels,
-       16 samples at every corner. The run with the column load cut part-way down the ramp
-       is *to come*.
+       16 samples at every corner; `make load-cut` at tt, with half of the 5 pF cut from the bus
+       at edge 40 as if those columns had tripped: codes unchanged and resolved inputs within
+       0.04 LSB of the uncut bench (design note on the column load cut).
    * - R2
      - The bus sat at level 0 from cycle 16, so only level 0 was held fully settled. That is a
        DNL step at x = 32 and a hold spread whenever level 0 is measured.
@@ -81,8 +82,12 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
        Operating points of the two buffers over 100 seeds in plain ngspice gave 3.31 LSB at
        3 sigma, still above the 3 LSB line (design note on the ramp buffers, section "Offset
        budget from mismatch runs"); this line is open. The loop bench runs 16 samples at every
-       corner under signoff (row fine_window_shift, open). The whole-circuit run at ss_cold
-       with the worst buffer and comparator samples is *to come*.
+       corner under signoff (row fine_window_shift, open). Its overage moves into the margin
+       line, which keeps 0.76 LSB at ss_hot. `make redundancy` converts three inputs just below
+       the middle boundary's coarse decision at ss_cold with 16 mismatch samples of the whole
+       circuit: every fine trip stayed between levels 17 and 50 and every boundary conversion
+       within 0.39 LSB (design note on the redundancy budget). Those are the whole circuit's own
+       draws; the comparator and loop benches' worst samples cannot be replayed in it.
    * - R8
      - Read at GI after MR closes, the held sample carries the gate capacitance of the
        comparator (22 to 60 fF over ±0.5 V), which alone limits SFDR to 44 to 54 dB.
@@ -219,8 +224,16 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - A fine step glitched the bus by up to 7 mV, and CMP fell 1.4 ns after the edge before
        the trip, 1.5 ns from taking the trip one step early.
      - serious
-     - *to come*: the fine trip at the Gray carries with the overdrive just short of a trip.
-     - *to come*.
+     - Run at ss_cold and ss_hot with the level before a carry just short of the trip and the
+       carry level just past it, no trip came early, but at the carries of bits 3 to 5 it came one
+       edge late (level 32 at ss_hot was not taken 1.1 mV past zero). The select edge kicked the
+       child node of the switch that the carry turns on by about 60 mV before it conducted. Each
+       switch of Gray bits 4 and 5, and of bit 3 in the fine tree, now has a half-width dummy on
+       its child node, gated by the other select line.
+     - `make carries` and the runs of the design note on the fine trip at the carries: with the
+       dummies every trip agrees with its run's threshold at ss_hot and ss_cold, the CI bench's
+       boundary error at ss_hot falls from 2.03 to 0.86 LSB and the VCOMP level spread at tt
+       from 0.23 to 0.08 LSB. Carries of bits 0 to 2 were not each placed next to a trip.
    * - C6
      - The conversion and comparator benches leaked every node to ground through 100 Gohm.
      - minor

@@ -111,6 +111,19 @@ def fractional_input(x, code, fbsw_edge, differences, threshold=0.0):
     return 32 * d1 - 16 + (crossing - 64) + (sync_edge - first_edge), d1, d2
 
 
+def trip_margin(conversion, threshold=0.0):
+    """The level just short of the trip, how far short it was in LSB, and how early SYNC took it.
+
+    The level just short is the last one sampled above the threshold, the margin is its sample's
+    distance from the threshold in units of the step to the next sample, and the last value is the
+    edge where SYNC took the trip less the first edge after the crossing (negative when early).
+    """
+    _, d2 = counts(conversion)
+    differences = conversion[3]
+    crossing, first_edge = crossing_edge(differences, threshold)
+    return first_edge - 1 - FINE_SAMPLE, crossing - (first_edge - 1), FINE_SAMPLE + d2 - first_edge
+
+
 def resolved_inputs(conversions):
     threshold, agreed = comparator_threshold(conversions)
     return [fractional_input(*conversion, threshold=threshold) for conversion in conversions], threshold, agreed
@@ -146,10 +159,15 @@ def read_conversions(folder):
 
 def print_table(conversions):
     results, threshold, agreed = resolved_inputs(conversions)
-    print(f"{'conversion':>10} {'x (LSB)':>9} {'ideal':>6} {'code':>6} {'D1':>3} {'D2':>3} {'resolved':>9}")
+    print(f"{'conversion':>10} {'x (LSB)':>9} {'ideal':>6} {'code':>6} {'D1':>3} {'D2':>3} {'resolved':>9}"
+          f" {'short':>5} {'margin':>6} {'SYNC':>4}")
     for number, (conversion, (resolved, d1, d2)) in enumerate(zip(conversions, results)):
         x, code = conversion[0], conversion[1]
-        print(f"{number:>10} {x:9.2f} {ideal_code(x):6d} {int(code):6d} {d1:3d} {d2:3d} {resolved:9.3f}")
+        short, margin, late = trip_margin(conversion, threshold)
+        print(f"{number:>10} {x:9.2f} {ideal_code(x):6d} {int(code):6d} {d1:3d} {d2:3d} {resolved:9.3f}"
+              f" {short:5d} {margin:6.3f} {late:+4d}")
+    print("short: the fine level just short of the trip; margin: how far short, in LSB; "
+          "SYNC: the edge that took the trip less the first edge after the crossing")
     print(f"comparator threshold {threshold * 1e3:.3f} mV from its auto-zeroed value, "
           f"{'agreed by every trip' if agreed else 'from the mid-scale conversion alone'}")
 

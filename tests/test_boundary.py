@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from measure.boundary import (boundary_errors_lsb, comparator_threshold, crossing_edge, fractional_input,
-                              ideal_code, read_conversions, trip_bracket)
+                              ideal_code, read_conversions, trip_bracket, trip_margin)
 from measure.readings import MeasureError
 
 STEP_VOLTS = 0.9e-3
@@ -206,10 +206,14 @@ def test_table_lists_every_conversion(tmp_path):
     result = run_script(tmp_path, "--table", str(tmp_path), env_dir=False)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 4
+    assert len(lines) == 5
     assert lines[1].split()[:6] == ["0", "527.50", "527", "527", "16", "31"]
     assert lines[2].split()[:6] == ["1", "383.46", "383", "383", "11", "47"]
-    assert "agreed by every trip" in lines[3]
+    # y = 47.46: level 46 is 0.46 LSB above zero and level 47 trips on time; the two trips agree on a
+    # threshold 0.02 LSB below zero (middle of -0.5 and +0.46), so level 46 is 0.48 LSB short of it
+    assert lines[2].split()[7:] == ["46", "0.480", "+0"]
+    assert lines[3].startswith("short:")
+    assert "agreed by every trip" in lines[4]
 
 
 @pytest.mark.parametrize("edges_text", ["", "0 65 x\n", "0 65 1e-3 4\n", "0 65 1e-3\n0 65 1e-3\n"])
@@ -233,3 +237,16 @@ def test_script_fails_without_a_folder(tmp_path):
 def test_script_fails_on_a_lone_conversion(tmp_path):
     write_run(tmp_path, [conversion(527.5)])
     assert run_script(tmp_path).returncode != 0
+
+
+def test_margin_of_the_level_just_short_of_the_trip():
+    # y = 17.2: fine level 16 sits 0.2 LSB short of the threshold and level 17 trips on time
+    short, margin, late = trip_margin(conversion(513.2))
+    assert (short, late) == (16, 0)
+    assert margin == pytest.approx(0.2, abs=1e-9)
+
+
+def test_margin_of_a_trip_taken_one_edge_early():
+    short, margin, late = trip_margin(conversion(529.05, sync_shift=-1))
+    assert (short, late) == (32, -1)
+    assert margin == pytest.approx(0.05, abs=1e-9)

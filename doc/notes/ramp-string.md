@@ -69,3 +69,15 @@ The VCOMP spread still misses the 0.2 LSB line (0.15 LSB for the ramp path and 0
 | Dummy gates that give every select line the load of bit 0, half-resistance string | 0.23 | Level 16 unchanged (its early arrival comes from the tree's depth, not the select edge), δ 0.4 ns longer, VCOMP spread at ss_hot 1.25 LSB |
 
 Switches 1.5 times as wide, and twice as wide on bits 4 to 6 only, both with the dummy gates, gave 0.40 and 0.39 LSB at tt.
+
+## Dummies at the upper Gray bits
+
+A carry of an upper Gray bit turns on a switch whose child node is a whole subtree, which sits at
+the new tap through the switches below it. Before the switch conducted, its rising gate pulled that
+node up by about 60 mV through the overlap, and when it conducted the charge landed on the tree's
+output, 10 mV past the new level at ss_hot, and drained through the subtree with about 3.5 ns. The
+fine trip at those carries came one edge late, and the coarse tree's root carry was the outlier of
+the VCOMP level spread (level 16 above). Each switch of Gray bits 4 and 5 in both trees, and of bit 3
+in the fine tree, now has a half-width dummy with source and drain on its child node, gated by the
+other select line, so its gate edge and channel charge cancel the switch's own on that node. The
+runs and the attempts that failed are in the design note on the fine trip at the carries.
