@@ -31,32 +31,30 @@ the logic at 1.08 to 1.32 V. The input spans 1.0 to 2.0 V.
 
 ## Results
 
-The rows of `signoff run signoff/adc.toml` in the CI run of commit 9cfd909 on a clean clone
-(2026-12-23, 2358 s of wall time, verdict SIGNOFF OPEN). Sampler, comparator and ramp-hold
+The rows of `signoff run signoff/adc.toml` in the CI run of commit 674d410 on a clean clone
+(2026-12-24, 2306 s of wall time, verdict SIGNOFF OPEN). Sampler, comparator and ramp-hold
 network run as the drawn column slice, extracted with its capacitances; the ramp generator, bias,
 level shifters and tap delays run as schematics (signoff's table labels every row "on the
 schematic" for that reason). The comparator noise is an estimate from .noise on the comparator's
-schematic. Mismatch rows give 3 sigma of 16 samples about the mean, the upper end shown. Corners:
-tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V), ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
-The fine-window shift at ss_cold, ss_hot and ff_hot comes from the CI run of commit a5f247c
-(2769 s), which added those corners to its row and gave every other figure unchanged; its
-mean-less-3-sigma end is shown where it too lies outside.
+schematic. Mismatch rows give 3 sigma of 16 samples about the mean, the end farther from zero
+shown (both ends for the fine-window shift). Corners: tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V),
+ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.414 | | | | open |
-| boundary_error, LSB (extracted) | ≤ 1 | 1.414 | 1.223 | 2.029 | 0.961 | open |
+| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.116 | | | | open |
+| boundary_error, LSB (extracted) | ≤ 1 | 1.116 | 1.087 | 0.858 | 0.806 | open |
 | power, mW (extracted) | ≤ 5 | 4.36 | | | | met |
 | decision_error, LSB, 3 sigma (extracted) | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | met |
-| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.83 | 2.60 | 1.08 | open |
+| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.84 | 1.87 | 1.07 | open |
 | sampler_sfdr, dB (extracted) | ≥ 68 (stretch 74) | 79.6 | 79.5 | 76.4 | 82.2 | met |
 | comparator_noise, uV (comparator schematic) | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | met |
-| ramp_settling, ns (extracted) | ≤ 20 | 14.5 | 18.4 | 21.7 | 18.8 | open |
-| ramp_stability, deg | ≥ 60 | 68.7 | 75.5 | 71.9 | 60.7 | met |
+| ramp_settling, ns (extracted) | ≤ 20 | 14.6 | 18.5 | 21.8 | 18.2 | open |
+| ramp_stability, deg (coarse tree; see below) | ≥ 60 | 68.8 | 75.6 | 71.2 | 60.8 | met |
 | vref_stability, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | met |
-| fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | 3.46 | 3.45 | 3.74 | 3.48 (−3.15) | open |
-| vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.23 | 0.27 | 1.03 | 0.33 | open |
-| vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.006 | 0.001 | 0.000 | 0.004 | met |
+| fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | −2.89, +2.52 | −2.78, +2.55 | −2.74, +2.77 | −3.008, +2.48 | open |
+| vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.073 | 0.205 | 0.741 | 0.158 | open |
+| vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
 
 The planted bias fault (the IBIAS diode drawn 1 um long) is caught by ramp_stability at ff_hot
 (55.8 degrees). The drawn slice signs off on its own (`signoff run signoff/slice.toml`: zero DRC
@@ -67,15 +65,24 @@ and its layout fault caught). It measures 168.5 um × 175.9 um, **29,643 um²**.
 
 About 1.0 LSB of the boundary error at tt is the ramp string's 228 uA through the 5 ohm that the
 benches give the chip's reference buffer at each pin; against ideal codes at the pin voltages the
-same conversions are within 0.41 LSB at the top boundary (tt, conversion bench on the working
-tree on top of commit fd0a440) and 0.09 LSB at the bottom one (ss_cold, `make boundaries` on top
-of commit b6f95ff), both on the extracted slice (design notes on the comparator and on the
-whole-circuit benches). The open rows, their best figures and
-the attempts made are in the design note on the open rows; the crossings beyond the four corners
-are in the design note on the crossings. The model rows (DNL, missing codes, INL, SNDR,
-agreement), the logic rows and the flow rows have no bench yet and stand open in
-`signoff/pending`. The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5 (`signoff sim` of that
-bench at tt, working tree on top of commit 0301c3d).
+conversions of an earlier run were within 0.41 LSB at the top boundary (tt, working tree on top of
+commit fd0a440) and 0.09 LSB at the bottom one (ss_cold, `make boundaries` on top of commit
+b6f95ff), both on the extracted slice. The tap trees now carry half-width dummies at the switches
+of Gray bits 4 and 5 (and bit 3 in the fine tree): without them the fine trip at those carries came
+one edge late, which had put 2.03 LSB into boundary_error at ss_hot (design note on the fine trip at
+the carries). The buffers did not change, but the fine-window shift moved from
+3.46 to 3.74 LSB over the corners (CI run of commit a5f247c) to the figures above: the dummies added
+19 devices to the string's netlist, and the 16 samples, drawn in the order of the netlist, are other
+draws. Its samples at ff_hot still reach −3.008 LSB. The stability row holds the loop at coarse level 16; with fine level 32 selected a copy
+of the loop bench gives 57.6 degrees at ff_hot, which is listed in `signoff/pending`.
+
+The open rows, their best figures and the attempts made are in the design note on the open rows;
+the crossings beyond the four corners are in the design note on the crossings (run before the
+dummies). The model rows (DNL, missing codes, INL, SNDR, agreement), the logic rows and the flow
+rows have no bench yet and stand open in `signoff/pending`. The conversion bench takes about 9
+minutes of CPU at tt, against an aim of 5 (`signoff sim` of that bench at tt, working tree on top of
+commit 0301c3d). Study runs outside CI are make targets with their notes: `make boundaries`,
+`make carries`, `make load-cut`, `make redundancy`, `make hold-resolution` and `make crossings`.
 
 ## Set-up
 

@@ -7,12 +7,11 @@ specification is built.
 
 ## hold_spread (at most 0.5 LSB, 3 sigma of 16 samples)
 
-0.67 LSB at tt, 0.83 at ss_cold, 2.60 at ss_hot and 1.08 at ff_hot (hold bench under `signoff
-sim signoff/adc.toml hold --corner C -j 2`, tt on the working tree on top of commit 1dfd932, the
-other corners on top of commit fde9b7b with the switch-state check of commit b6f95ff). Without
-mismatch tt gives 0.53 LSB, mostly a fall of about 0.016 LSB a level from level 7 to level 31
-(table in the design note on the whole-circuit benches). At ss_hot VCOMP still trails the bus by
-about 2 mV where FBSW opens, the same lag that keeps ramp_settling open.
+0.67 LSB at tt, 0.84 at ss_cold, 1.87 at ss_hot and 1.07 at ff_hot (clean-clone CI run of commit
+674d410, with the tap trees' dummies; 0.67, 0.83, 2.60 and 1.08 before them). Without mismatch tt
+gave 0.53 LSB, mostly a fall of about 0.016 LSB a level from level 7 to level 31 (table in the
+design note on the whole-circuit benches). At ss_hot VCOMP still trails the bus by about 2 mV where
+FBSW opens, the same lag that keeps ramp_settling open.
 
 1. An FBSW dummy that turns off with FBSW, driven late from fbsw_b, so that its charge cancels
    FBSW's own level dependence (design note on the column slice, section A dummy that cancels).
@@ -25,9 +24,9 @@ about 2 mV where FBSW opens, the same lag that keeps ramp_settling open.
 
 ## ramp_settling (at most 20 ns)
 
-21.7 ns at ss_hot; 14.5 at tt, 18.4 at ss_cold and 18.8 at ff_hot (ramp bench, `signoff sim
-signoff/adc.toml ramp --corner C`, the ramp bench of commit f498c56 on the slice of commit 1dfd932). VCOMP trails the bus
-through FBSW and SADC1 into about 1.8 pF of CH, with a time constant of 3.8 ns at ss_hot.
+21.8 ns at ss_hot; 14.6 at tt, 18.5 at ss_cold and 18.2 at ff_hot (clean-clone CI run of commit
+674d410; 21.7 ns at ss_hot before the tap trees' dummies). VCOMP trails the bus through FBSW and
+SADC1 into about 1.8 pF of CH, with a time constant of 3.8 ns at ss_hot.
 
 1. A faster buffer (200 uA first stage): 17.5 ns at ss_hot, but 52 degrees of phase margin at
    ff_hot, below ramp_stability.
@@ -42,29 +41,36 @@ the fine gain and the decision error is not run.
 
 ## vcomp_level_spread (at most 0.2 LSB, project row)
 
-0.23 LSB at tt, 0.27 at ss_cold, 1.03 at ss_hot and 0.33 at ff_hot (ramp bench, same runs as
-above). Three changes to the tap tree failed: switches twice as wide, switches half as wide, and
-dummy gates that give every select line the load of bit 0 (design note on the ramp string,
-section Half the string resistance).
+0.073 LSB at tt, 0.205 at ss_cold, 0.741 at ss_hot and 0.158 at ff_hot (clean-clone CI run of
+commit 674d410). The dummies at the tap trees' upper Gray bits mended the outlier at the coarse
+tree's root carry (0.23, 0.27, 1.03 and 0.33 LSB before them, design note on the fine trip at the
+carries). Three earlier changes to the tap tree failed: switches twice as wide, switches half as
+wide, and dummy gates that give every select line the load of bit 0 (design note on the ramp
+string, section Half the string resistance). At ss_hot VCOMP lags the bus through FBSW and SADC1.
 
 ## fine_window_shift (within ±3 LSB, 3 sigma of 16 samples, project row)
 
-3.46 LSB at tt, 3.45 at ss_cold, 3.74 at ss_hot and 3.48 at ff_hot, mean plus 3 sigma
-(CI run of commit a5f247c, extracted slice); 200 seeds in plain ngspice give 2.75 LSB. The pair in four instances with a
-wide mirror, the mirror trimmed for the systematic offset, and a larger VREF pair and mirror are
-the three attempts (design note on the ramp buffers, section Fine-window shift).
+−3.008 LSB at ff_hot and within ±2.89 LSB at tt, ss_cold and ss_hot, mean and 3 sigma (clean-clone
+CI run of commit 674d410); the same buffers gave 3.46 to 3.74 LSB over the corners in the CI run of
+commit a5f247c, whose netlist, without the tap trees' dummies, drew other samples. 200 seeds in
+plain ngspice give 2.75 LSB. The pair in four instances with a wide mirror, the mirror trimmed for
+the systematic offset, and a larger VREF pair and mirror are the three attempts (design note on the
+ramp buffers, section Fine-window shift). The overage goes into the redundancy budget's margin line
+(design note on the redundancy budget).
 
 ## function_typ and boundary_error (within ±1 LSB)
 
-1.41 LSB at tt and 0.96 to 2.03 LSB over the corners (clean-clone CI run of commit a5f247c). Two
-things set it. About 1.0 LSB at tt is the ramp generator's reference, not the slice: the string
+1.116 LSB at tt, 1.087 at ss_cold, 0.858 at ss_hot and 0.806 at ff_hot (clean-clone CI run of
+commit 674d410); 1.41 LSB at tt and 0.96 to 2.03 LSB over the corners before the tap trees' dummies
+(CI run of commit a5f247c). Two things set it. About 1.0 LSB at tt is the ramp generator's reference, not the slice: the string
 draws 228 uA through the 5 ohm that the benches give the chip's reference buffer at each pin, and
 against ideal codes at the pin voltages the same conversions are within 0.41 LSB. At ss_hot a
 second whole LSB comes from a fine trip that SYNC took one edge late: the conversion at x = 992.45
 crossed its threshold at fine level 24, where Gray bit 3 changes, and was taken at level 25
 (`signoff sim signoff/adc.toml conversion --corner ss_hot --samples 0` on the working tree on top
 of commit bdf0f15, the CI's figure of 2.029 LSB again). That is the late trip at a Gray carry of
-the design note on the fine trip at the carries.
+the design note on the fine trip at the carries, which the tap trees' dummies now mend
+(0.858 LSB at ss_hot in the CI run of commit 674d410).
 
 The pin drop is the string's current times 5 ohm at each end, a span short by 2·5 ohm/R_string.
 Only a string of higher resistance lowers it, and the string's taps then recover more slowly from
@@ -81,8 +87,8 @@ Attempt 3 meets both rows at tt and ss_hot (ss_cold and ff_hot were not run) and
 settling and level rows, which feed hold_spread, so the string stays at half the plan's resistance.
 The ss_hot figure of attempt 2 is not a cure of the late trip: its column offset puts that
 conversion's crossing at fine level 23, a step of bit 0. With three attempts recorded the rows stay
-open until the whole specification is built; what is left is a stiffer reference at the pins than
-the benches' 5 ohm, which is outside this IP, and the late trips at the Gray carries.
+open until the whole specification is built; what is left is mostly the pin drop, which only a
+stiffer reference at the pins than the benches' 5 ohm would remove, and that is outside this IP.
 
 ## Conversion bench time (aim of 5 minutes of CPU at tt)
 

@@ -13,6 +13,10 @@ into lines (architecture, section Budgets). Two of the design's own figures are 
 | Fine-window shift, 3 sigma of mismatch | 3 | 3.74 at ss_hot, 3.45 at ss_cold | fine_window_shift, 16 samples, CI run of commit a5f247c |
 | Margin | 1.5 | 0.76 left at ss_hot, 2.19 at ss_cold | the lines above |
 
+The CI run of commit 674d410, whose tap trees have dummies and therefore other mismatch draws of
+the same buffers, gives the fine-window shift −3.008 LSB at ff_hot and at most 2.89 LSB elsewhere;
+the budget above keeps the larger figures of commit a5f247c.
+
 The comparator's line is the specification's row, which it meets, so it keeps its 8 LSB even though
 the design aimed at 5. The fine-window shift's overage, 0.74 LSB at ss_hot, moves into the margin
 line, which keeps 0.76 LSB. The sum of the lines is then 15.24 LSB at ss_hot and 13.81 LSB at
