@@ -147,7 +147,7 @@ def fine_leaves():
     return {gray(level): string_node("fine", 78 - level) for level in range(64)}
 
 
-def tree(prefix, leaves, widths, length):
+def tree(prefix, leaves, widths, length, dummy_bits):
     """Binary tree decoding bit k at level k + 1, so that a Gray step moves one switch pair.
 
     A node at level k is named by the address bits above it (bits k to 5). Switches whose
@@ -174,7 +174,7 @@ def tree(prefix, leaves, widths, length):
                 gate = f"tap{bit}" if value else f"tap{bit}_b"
                 lines.append(mos(f"x{prefix}{level}_{child}", parent_node, gate, child_node,
                                  widths[bit], length))
-                if bit in DUMMY_BITS or (prefix == "ftree" and bit in FINE_DUMMY_BITS):
+                if bit in dummy_bits:
                     # half-width dummy on the child node, gated by the other select line: its
                     # gate edge and channel charge cancel what the switch's own gate puts on the
                     # child node before it conducts (design note on the fine trip at the carries)
@@ -232,10 +232,11 @@ def netlist(args):
             "* its child node, gated by the other select line. Without it the select edge kicked the",
             "* child node by about 60 mV before the switch conducted, the tree's output 10 mV past the new",
             "* level, and the fine trip at the carry came one edge late at ss_hot."]
-    lines, coarse_loads = tree("ctree", coarse_leaves(), widths, args.switch_length)
+    lines, coarse_loads = tree("ctree", coarse_leaves(), widths, args.switch_length, DUMMY_BITS)
     out += lines
     out += ["", "* fine tree, sized as the coarse tree"]
-    lines, fine_loads = tree("ftree", fine_leaves(), widths, args.switch_length)
+    lines, fine_loads = tree("ftree", fine_leaves(), widths, args.switch_length,
+                              DUMMY_BITS + FINE_DUMMY_BITS)
     out += lines
     out += ["",
             "* tree select, the widest switches because every code passes one of them",

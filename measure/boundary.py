@@ -97,6 +97,13 @@ def comparator_threshold(conversions):
     return (lower + upper) / 2, agreed
 
 
+def trip(conversion, threshold):
+    """D1, D2, and where the input difference crosses THRESHOLD with the first edge after it."""
+    d1, d2 = counts(conversion)
+    crossing, first_edge = crossing_edge(conversion[3], threshold)
+    return d1, d2, crossing, first_edge
+
+
 def fractional_input(x, code, fbsw_edge, differences, threshold=0.0):
     """The input that the conversion resolved, in LSB, and its D1 and D2.
 
@@ -105,8 +112,7 @@ def fractional_input(x, code, fbsw_edge, differences, threshold=0.0):
     resolved input is 32*D1 - 16 + (crossing - 64). A trip that SYNC took at another edge than the
     first one after the crossing shifts it by that many LSB.
     """
-    d1, d2 = counts((x, code, fbsw_edge, differences))
-    crossing, first_edge = crossing_edge(differences, threshold)
+    d1, d2, crossing, first_edge = trip((x, code, fbsw_edge, differences), threshold)
     sync_edge = FINE_SAMPLE + d2
     return 32 * d1 - 16 + (crossing - 64) + (sync_edge - first_edge), d1, d2
 
@@ -118,9 +124,7 @@ def trip_margin(conversion, threshold=0.0):
     distance from the threshold in units of the step to the next sample, and the last value is the
     edge where SYNC took the trip less the first edge after the crossing (negative when early).
     """
-    _, d2 = counts(conversion)
-    differences = conversion[3]
-    crossing, first_edge = crossing_edge(differences, threshold)
+    _, d2, crossing, first_edge = trip(conversion, threshold)
     return first_edge - 1 - FINE_SAMPLE, crossing - (first_edge - 1), FINE_SAMPLE + d2 - first_edge
 
 
