@@ -74,7 +74,9 @@ the carries). The buffers did not change, but the fine-window shift moved from
 3.46 to 3.74 LSB over the corners (CI run of commit a5f247c) to the figures above: the dummies added
 19 devices to the string's netlist, and the 16 samples, drawn in the order of the netlist, are other
 draws. Its samples at ff_hot still reach −3.008 LSB. The stability row holds the loop at coarse level 16; with fine level 32 selected a copy
-of the loop bench gives 57.6 degrees at ff_hot, which is listed in `signoff/pending`.
+of the loop bench gives 57.6 degrees at ff_hot (`signoff sim` of that copy with `--samples 0`,
+working tree on top of commit bdf0f15 with the present string; buffer and string are schematics),
+which is listed in `signoff/pending`.
 
 The open rows, their best figures and the attempts made are in the design note on the open rows;
 the crossings beyond the four corners are in the design note on the crossings (run before the
