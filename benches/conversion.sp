@@ -10,12 +10,14 @@ Column ADC: back-to-back conversions, mid-scale then three across a coarse bound
 * rises by 1 V.
 .param boundary=31 spread=12
 .param x0=527.5 x1={32*boundary-spread+0.5} x2={32*boundary + 0.5} x3={32*boundary+spread+0.5}
+* the model bench runs the three boundary inputs alone, as x0 to x2 with conversions=3
+.param conversions=4
 .param period=20n conversion={128*period}
 * reset is released so that cycle 0 of the first conversion starts at the edge at t0
 .param t0=70n
 
 .csparam x0={x0} x1={x1} x2={x2} x3={x3}
-.csparam period={period} conversion={conversion} t0={t0}
+.csparam period={period} conversion={conversion} t0={t0} conversions={conversions}
 .csparam vlogic={vdd_logic}
 
 * supplies
@@ -129,7 +131,7 @@ set xtrtol=7
 * The default charge tolerance: 1e-13 C took 40 % of the time points away on the schematic slice,
 * but on the extracted slice it stopped at the first coarse step (timestep too small).
 let lsb = 1/1024
-let stop = t0 + 4*conversion + 3*period
+let stop = t0 + conversions*conversion + 3*period
 tran 0.5n $&stop 0 2n
 
 * cycle 0 must start where the reset plan puts it: AZ closes at 0.5
@@ -147,7 +149,7 @@ end
 * which is before the tap code of that edge reaches the bus.
 shell rm -f conversion.txt conversion_edges.txt
 let index = 0
-while index < 4
+while index < conversions
   let start = t0 + index*conversion
   let sampled = start + 15.5*period
   meas tran vin_sampled find v(vin) at=$&sampled
@@ -200,9 +202,9 @@ while index < 4
   let index = index + 1
 end
 
-* power of the IP over the three judged conversions
+* power of the IP over every conversion after the first
 let from = t0 + conversion
-let to = t0 + 4*conversion
+let to = t0 + conversions*conversion
 let supply_power = -(v(vdda)*i(vdda) + v(vddl)*i(vddl) + v(vrt)*i(vvrt) + v(vrb)*i(vvrb))
 let supply_power = supply_power - v(bias_supply)*i(vbias_supply)
 meas tran power_average avg supply_power from=$&from to=$&to

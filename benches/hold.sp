@@ -42,7 +42,10 @@ rinput input_source vin 2k
 cline vin 0 2p
 
 * Switch phases at the logic rail, through the sequencer's 1 kohm output, the same in every segment
-.param t_half={0.5*period + lag} t_az={1.5*period + lag} t_open={4*period + lag}
+* FBSW and the tap bits also carry the routed sequencer's delays
+.include benches/routed_delays.inc
+.csparam tap_extra={tap_extra}
+.param t_half={0.5*period + lag} t_az={1.5*period + lag} t_open={4*period + lag + fbsw_extra}
 .param t_sadc1={12*period + lag} t_sadc2={13*period + lag}
 vaz az_source 0 pwl(0 0 {t_half} 0 {t_half + edge_rise} {vdd_logic} {t_az} {vdd_logic}
 + {t_az + edge_rise} 0 {segment} 0) r=0
@@ -176,7 +179,7 @@ foreach bitname 0 1 2 3 4 5 6
         end
       end
       let value = value*vlogic
-      let time_at = start + edges[step_index]*period + lag
+      let time_at = start + edges[step_index]*period + lag + tap_extra
       if segment_index + step_index < 0.5
         let time_at = 0
         let previous = value

@@ -1,4 +1,6 @@
 * Sequencer in ngspice, run by Icarus through d_cosim
+.include benches/routed_delays.inc
+
 .subckt sequencer_cosim clk rst_n cmp az ms mr fbsw sadc1 sadc2
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vddl vss
@@ -25,9 +27,21 @@ alogic [clk_d rst_n_d cmp_d]
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 + delay=100p
 
+* routed delays of FBSW and the tap bits
+abuffer_fbsw fbsw_d fbsw_routed_d routed_fbsw
+abuffer_tap0 tap0_d tap0_routed_d routed_tap
+abuffer_tap1 tap1_d tap1_routed_d routed_tap
+abuffer_tap2 tap2_d tap2_routed_d routed_tap
+abuffer_tap3 tap3_d tap3_routed_d routed_tap
+abuffer_tap4 tap4_d tap4_routed_d routed_tap
+abuffer_tap5 tap5_d tap5_routed_d routed_tap
+abuffer_tap6 tap6_d tap6_routed_d routed_tap
+.model routed_fbsw d_buffer rise_delay={fbsw_extra} fall_delay={fbsw_extra}
+.model routed_tap d_buffer rise_delay={tap_extra} fall_delay={tap_extra}
+
 * outputs at the logic rail
-abridge_out [az_d ms_d mr_d fbsw_d sadc1_d sadc2_d
-+ tap0_d tap1_d tap2_d tap3_d tap4_d tap5_d tap6_d
+abridge_out [az_d ms_d mr_d fbsw_routed_d sadc1_d sadc2_d
++ tap0_routed_d tap1_routed_d tap2_routed_d tap3_routed_d tap4_routed_d tap5_routed_d tap6_routed_d
 + code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d valid_d]
 + [%vd(az_o vss) %vd(ms_o vss) %vd(mr_o vss) %vd(fbsw_o vss) %vd(sadc1_o vss) %vd(sadc2_o vss)
 + %vd(tap0_o vss) %vd(tap1_o vss) %vd(tap2_o vss) %vd(tap3_o vss) %vd(tap4_o vss) %vd(tap5_o vss)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Build and check the sequencer: Icarus testbench, d_cosim image and Yosys latch check."""
+"""Build and check the sequencer: Icarus testbenches around the column model, d_cosim image and
+Yosys latch check."""
 
 import argparse
 import pathlib
@@ -10,9 +11,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sequencer.sv"
-TESTBENCH = ROOT / "tb" / "sequencer_tb.sv"
+MODEL = ROOT / "model" / "adc_model.sv"
+BENCHES = ("sequencer_tb", "reset_tb")
 KNOWN_MISSES = ROOT / "tb" / "known_misses.txt"
 BUILD = ROOT / "build" / "rtl"
+LOGIC_BUILD = BUILD / "logic"
 
 # Exit codes
 FAILED = 1
@@ -21,6 +24,7 @@ BROKEN = 2
 CASE_LINE = re.compile(r"^(PASS|FAIL) (\S+)( .*)?$")
 PLAN_LINE = re.compile(r"^plan (\d+) cases$")
 COUNT_LINE = re.compile(r"^(failures|reset_unknowns) = (\d+)$")
+COUNTS = ("failures", "reset_unknowns")
 
 
 class Broken(Exception):
@@ -34,7 +38,7 @@ def run(command, log):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        sys.stdout.write(result.stdout + result.stderr)
+        sys.stderr.write(result.stdout + result.stderr)
         raise Broken(f"{' '.join(command)} exited with {result.returncode}, see {log.relative_to(ROOT)}")
     return result.stdout
 
@@ -63,12 +67,14 @@ def read_known_misses():
 
 
 def parse(output):
-    """Return (planned, cases, counts) from the testbench output, or raise Broken."""
+    """Return (cases, counts) from a testbench output, or raise Broken."""
     planned = None
     cases = {}
     counts = {}
     for line in output.splitlines():
         if match := PLAN_LINE.match(line):
+            if planned is not None:
+                raise Broken("the testbench printed two plan lines")
             planned = int(match.group(1))
         elif match := CASE_LINE.match(line):
             verdict, name = match.group(1), match.group(2)
@@ -76,14 +82,20 @@ def parse(output):
                 raise Broken(f"case {name} reported twice")
             cases[name] = verdict
         elif match := COUNT_LINE.match(line):
+            if match.group(1) in counts:
+                raise Broken(f"the testbench printed '{match.group(1)} = N' twice")
             counts[match.group(1)] = int(match.group(2))
         elif line.startswith(("PASS", "FAIL")):
             raise Broken(f"unreadable case line: {line!r}")
+        elif line.startswith(("plan", *COUNTS)):
+            raise Broken(f"unreadable line: {line!r}")
+        elif line.startswith(("ERROR", "FATAL")):
+            raise Broken(f"the simulation stopped on an error: {line!r}")
     if planned is None:
         raise Broken("the testbench printed no plan line")
     if len(cases) != planned:
         raise Broken(f"the testbench planned {planned} cases and reported {len(cases)}")
-    for name in ("failures", "reset_unknowns"):
+    for name in COUNTS:
         if name not in counts:
             raise Broken(f"the testbench printed no '{name} = N' line")
     failed = sum(1 for verdict in cases.values() if verdict == "FAIL")
@@ -92,27 +104,76 @@ def parse(output):
     return cases, counts
 
 
+def run_bench(bench, folder):
+    """Compile one testbench with the model and the sequencer, run it, return its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{bench}.vvp"
+    sources = [ROOT / "tb" / f"{bench}.sv", MODEL, RTL]
+    for source in sources:
+        if not source.exists():
+            raise Broken(f"{source.relative_to(ROOT)} is missing")
+    run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(image), *map(str, sources)],
+        folder / f"{bench}.compile.log")
+    return run(["vvp", "-n", str(image)], folder / f"{bench}.log")
+
+
+def run_benches(folder, echo):
+    """Run every testbench and return the cases and the counts of all of them together."""
+    cases = {}
+    counts = dict.fromkeys(COUNTS, 0)
+    for bench in BENCHES:
+        output = run_bench(bench, folder)
+        if echo:
+            sys.stdout.write(output)
+        try:
+            bench_cases, bench_counts = parse(output)
+        except Broken as error:
+            raise Broken(f"{bench}: {error}") from None
+        for name, verdict in bench_cases.items():
+            if name in cases:
+                raise Broken(f"case {name} is reported by two testbenches")
+            cases[name] = verdict
+        for name in COUNTS:
+            counts[name] += bench_counts[name]
+    return cases, counts
+
+
+def note_misses(cases, misses):
+    for name in misses:
+        if name not in cases:
+            print(f"note: known miss {name} is not a case of the testbenches")
+        elif cases[name] == "PASS":
+            print(f"note: known miss {name} passes now")
+
+
 def test():
     misses = read_known_misses()
     build_cosim()
-    image = BUILD / "sequencer_tb.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(TESTBENCH), str(RTL)],
-        BUILD / "sequencer_tb.compile.log")
-    output = run(["vvp", "-n", str(image)], BUILD / "sequencer_tb.log")
-    sys.stdout.write(output)
-    cases, counts = parse(output)
+    cases, counts = run_benches(BUILD, echo=True)
 
     unexpected = [name for name, verdict in cases.items() if verdict == "FAIL" and name not in misses]
-    for name in misses:
-        if name not in cases:
-            print(f"note: known miss {name} is not a case of the testbench")
-        elif cases[name] == "PASS":
-            print(f"note: known miss {name} passes now")
+    note_misses(cases, misses)
     listed = sum(1 for name, verdict in cases.items() if verdict == "FAIL" and name in misses)
     print(f"summary: {len(cases)} cases, {counts['failures']} failed, {listed} of them known misses")
     if unexpected:
         print("unlisted failures: " + " ".join(unexpected))
         return FAILED
+    return 0
+
+
+def logic():
+    """Both testbenches for the sign-off, which prints one verdict a case and then the two figures.
+
+    Failed cases are counted whether they are known misses or not, and the exit status is 0
+    whenever both testbenches ran and were read. The figures are the sums over both benches."""
+    misses = read_known_misses()
+    cases, counts = run_benches(LOGIC_BUILD, echo=False)
+    for name, verdict in cases.items():
+        print(f"{verdict} {name}" + (" (known miss)" if verdict == "FAIL" and name in misses else ""))
+    note_misses(cases, misses)
+    print(f"logs in {LOGIC_BUILD.relative_to(ROOT)}")
+    print(f"failures = {counts['failures']}")
+    print(f"reset_unknowns = {counts['reset_unknowns']}")
     return 0
 
 
@@ -133,9 +194,10 @@ def synth():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", nargs="?", default="test", choices=["test", "build", "synth"],
-                        help="test (default) builds and runs the testbench; build makes the "
-                             "d_cosim image only; synth checks synthesis for latches")
+    parser.add_argument("step", nargs="?", default="test", choices=["test", "build", "synth", "logic"],
+                        help="test (default) builds and runs the testbenches; build makes the "
+                             "d_cosim image only; synth checks synthesis for latches; logic runs "
+                             "the testbenches for the sign-off and prints its two figures")
     step = parser.parse_args().step
     try:
         if step == "build":
@@ -143,6 +205,8 @@ def main():
             return 0
         if step == "synth":
             return synth()
+        if step == "logic":
+            return logic()
         return test()
     except Broken as error:
         print(f"error: {error}", file=sys.stderr)

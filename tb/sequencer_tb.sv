@@ -1,98 +1,69 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of the sequencer, with a column stand-in in LSB units
+// Self-checking testbench of the sequencer, run inside the real-number column model
 module sequencer_tb;
 
-  localparam real PERIOD    = 20.0;
-  localparam real TAP_DELAY = 3.0;
-  localparam real CMP_DELAY = 2.0;
-  localparam int  CYCLES    = 128;
-  localparam int  CASES     = 27;
+  localparam real PERIOD       = 20.0;
+  localparam real LSB          = 1.0 / 1024;
+  localparam int  CYCLES       = 128;
+  localparam int  CASES        = 31;
+  localparam int  COMMON_MODES = 3;
+  localparam int  OVERDRIVES   = 6;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       cmp;
-  logic       az, ms, mr, fbsw, sadc1, sadc2, valid;
+  real        vin = 1.5;
+  logic       cmp, az, ms, mr, fbsw, sadc1, sadc2, valid;
   logic [6:0] tap;
   logic [9:0] code;
 
-  sequencer dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .az   (az),
-      .ms   (ms),
-      .mr   (mr),
-      .fbsw (fbsw),
-      .sadc1(sadc1),
-      .sadc2(sadc2),
-      .tap  (tap),
-      .code (code),
-      .valid(valid)
-  );
+  adc_model column (.*);
 
   always #(PERIOD / 2) clk = !clk;
 
-  // Gray code helpers
   function automatic logic [5:0] gray(input int n);
     logic [5:0] b;
     b = n[5:0];
     return b ^ (b >> 1);
   endfunction
 
-  function automatic int gray_to_binary(input logic [5:0] g);
-    logic [5:0] b;
-    b[5] = g[5];
-    for (int i = 4; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-    return int'(b);
+  // Column setup
+  // The input x and the early trips are in LSB. The coarse early trip is the comparator's
+  // offset, which acts in the fine phase too, so we move the fine levels by the difference and
+  // the fine phase then trips early by early_fine alone.
+  task automatic set_column(input real x_in, input real early_coarse_in, input real early_fine_in,
+                            input real release_s);
+    real shift;
+    column.use_ideal_parameters();
+    for (int k = 0; k < COMMON_MODES; k++) column.comparator_offset_v[k] = early_coarse_in * LSB;
+    shift = (early_coarse_in - early_fine_in) * LSB / column.gamma;
+    for (int j = 0; j < 64; j++) column.fine_level_v[j] += shift;
+    if (release_s > 0.0)
+      slow_release(release_overdrive(x_in, early_coarse_in, early_fine_in), release_s);
+    vin = 1.0 + x_in * LSB;
+  endtask
+
+  // Overdrive of the release when SADC2 closes on fine level 0, in volts
+  function automatic real release_overdrive(input real x_in, input real early_coarse_in,
+                                            input real early_fine_in);
+    return (x_in - 32.0 * (expected_d1(x_in, early_coarse_in) + 1) + 47 - early_fine_in) * LSB;
   endfunction
 
-  // Column stand-in
-  // The input x and the bus are in LSB, with d = (1.5 V - bus) / LSB. The
-  // column trips (cmp low) when the level it sees exceeds x - early, where
-  // early is the column's early-trip offset, separately for the coarse phase
-  // (FBSW closed) and the fine phase (FBSW open). CH keeps the level seen when
-  // FBSW opens, and with SADC2 closed the fine level j moves it by j - 47.
-  real        x = 0.0;
-  real        early_coarse = 0.0;
-  real        early_fine = 0.0;
-  logic [6:0] bus_tap;
-  real        bus_d;
-  real        held_d = 0.0;
-  real        seen_d;
-  real        early;
-  int         level;
-  logic       cmp_now;
-
-  assign #(TAP_DELAY) bus_tap = tap;
-
-  always @* begin
-    level = gray_to_binary(bus_tap[5:0]);
-    if (bus_tap[6])
-      bus_d = 32.0 - (47 - level) * 32.0 / 31.0;
-    else if (level == 63)
-      bus_d = 0.0;
-    else
-      bus_d = 32.0 * (level + 1);
-  end
-
-  always @(negedge fbsw) held_d = bus_d;
-
-  always @* begin
-    if (fbsw) begin
-      seen_d = bus_d;
-      early  = early_coarse;
-    end else if (sadc2 && bus_tap[6]) begin
-      seen_d = held_d + level - 47;
-      early  = early_fine;
-    end else begin
-      seen_d = held_d;
-      early  = early_fine;
+  // Slow release
+  // Only the delay at the last overdrive of the table is raised, so that the release at SADC2
+  // takes release_s while trips of up to a few mV keep the ideal delay. Beyond the last point
+  // the model extends the log-log line of the last segment, which we solve for here.
+  task automatic slow_release(input real overdrive_v, input real release_s);
+    real low_v, high_v, low_s;
+    low_v  = column.comparator_overdrive_v[OVERDRIVES-2];
+    high_v = column.comparator_overdrive_v[OVERDRIVES-1];
+    if (overdrive_v <= high_v) $fatal(1, "slow release: overdrive %g V is inside the table", overdrive_v);
+    for (int k = 0; k < COMMON_MODES; k++) begin
+      low_s = column.comparator_delay_s[k*OVERDRIVES + OVERDRIVES - 2];
+      column.comparator_delay_s[k*OVERDRIVES + OVERDRIVES - 1] =
+          low_s * $exp($ln(release_s / low_s) * $ln(high_v / low_v) / $ln(overdrive_v / low_v));
     end
-    cmp_now = !(seen_d > x - early);
-  end
-
-  assign #(CMP_DELAY) cmp = cmp_now;
+  endtask
 
   // Expected results
   function automatic int expected_d1(input real x_in, input real early_in);
@@ -147,11 +118,11 @@ module sequencer_tb;
   endtask
 
   function automatic int unknown_bits();
-    logic [26:0] outputs;
+    logic [23:0] outputs;
     int count;
     outputs = {az, ms, mr, fbsw, sadc1, sadc2, tap, code, valid};
     count = 0;
-    for (int i = 0; i < 27; i++)
+    for (int i = 0; i < 24; i++)
       if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
@@ -181,31 +152,45 @@ module sequencer_tb;
     if ((sadc1 === 1'b1 || fbsw === 1'b1) && sadc2 === 1'b1) overlap_errors++;
   endtask
 
-  // One conversion, entered 1 ns after edge 0 and left 1 ns after edge 128.
-  // With abort_cycle >= 0 it returns 1 ns after that edge instead.
+  function automatic string half_edge(input int halves);
+    if (halves < 0) return "none";
+    if (halves % 2 == 0) return $sformatf("%0d", halves / 2);
+    return $sformatf("%0d.5", halves / 2);
+  endfunction
+
+  // One conversion, entered 1 ns after edge 0 and left 1 ns after edge 128. The column is set
+  // up at edge 1, when MS starts tracking. With abort_cycle >= 0 it returns 1 ns after that
+  // edge instead. With probe_edge >= 0 the case also needs CMP at probe_cmp on that edge, the
+  // condition that it was built to test.
   logic [9:0] last_code = '0;
   logic       last_valid = 1'b0;
+  logic       cmp_seen[CYCLES];
 
   task automatic convert(input string name, input real x_in, input real early_coarse_in,
                          input real early_fine_in, input int code_wanted,
-                         input int abort_cycle = -1);
-    int d1_e, d2_e, code_e, open_edge, errors, fbsw_bad, toggles_before;
+                         input int abort_cycle = -1, input real release_s = 0.0,
+                         input int probe_edge = -1, input logic probe_cmp = 1'b0);
+    int d1_e, d2_e, code_e, open_edge, errors, fbsw_bad, toggles_before, opened;
+    bit was_closed, probe_ok;
     string values;
-    x            = x_in;
-    early_coarse = early_coarse_in;
-    early_fine   = early_fine_in;
-    d1_e         = expected_d1(x_in, early_coarse_in);
-    d2_e         = expected_d2(x_in, early_fine_in, d1_e);
-    code_e       = clamp_code(32 * d1_e + d2_e - 16);
-    open_edge    = 25 + d1_e;
-    errors       = 0;
-    fbsw_bad     = 0;
+    d1_e           = expected_d1(x_in, early_coarse_in);
+    d2_e           = expected_d2(x_in, early_fine_in, d1_e);
+    code_e         = clamp_code(32 * d1_e + d2_e - 16);
+    open_edge      = 25 + d1_e;
+    errors         = 0;
+    fbsw_bad       = 0;
     toggles_before = fbsw_toggles;
+    opened         = -1;
+    was_closed     = 1'b0;
 
     for (int c = 0; c < CYCLES; c++) begin
       if (c > 0) begin
         @(posedge clk) #1;
+        cmp_seen[c] = cmp;
+        if (c == 1) set_column(x_in, early_coarse_in, early_fine_in, release_s);
         check_half(c, 0, open_edge, last_valid, last_code, errors, fbsw_bad);
+        if (fbsw === 1'b1) was_closed = 1'b1;
+        else if (was_closed && opened < 0) opened = 2 * c;
         if (c == abort_cycle) begin
           phase_errors += errors;
           fbsw_errors  += fbsw_bad;
@@ -214,6 +199,8 @@ module sequencer_tb;
       end
       @(negedge clk) #1;
       check_half(c, 1, open_edge, last_valid, last_code, errors, fbsw_bad);
+      if (fbsw === 1'b1) was_closed = 1'b1;
+      else if (was_closed && opened < 0) opened = 2 * c + 1;
     end
     @(posedge clk) #1;
     conversions++;
@@ -221,18 +208,27 @@ module sequencer_tb;
     last_code  = 10'(code_e);
     last_valid = 1'b1;
 
+    probe_ok = probe_edge < 0 || cmp_seen[probe_edge] === probe_cmp;
     phase_errors += errors;
     fbsw_errors  += fbsw_bad;
     values = $sformatf("x=%0.1f early_coarse=%0.1f early_fine=%0.1f d1=%0d d2=%0d code=%0d",
-                       x_in, early_coarse_in, early_fine_in, dut.d1, dut.d2, code);
+                       x_in, early_coarse_in, early_fine_in, column.logic_block.d1,
+                       column.logic_block.d2, code);
     values = {values, $sformatf(" expected_d1=%0d expected_d2=%0d expected_code=%0d",
                                 d1_e, d2_e, code_e)};
-    values = {values, $sformatf(" fbsw_open_edge=%0d fbsw_toggles=%0d timing_errors=%0d fbsw_errors=%0d",
-                                open_edge, fbsw_toggles - toggles_before, errors, fbsw_bad)};
-    report(dut.d1 == d1_e && dut.d2 == d2_e && code == code_e && valid === 1'b1
-           && (code_wanted < 0 || code == code_wanted) && errors == 0 && fbsw_bad == 0
-           && fbsw_toggles - toggles_before == 2,
-           name, values);
+    values = {values, $sformatf(" fbsw_open_edge=%s expected_fbsw_open_edge=%0d", half_edge(opened),
+                                open_edge)};
+    values = {values, $sformatf(" fbsw_toggles=%0d timing_errors=%0d fbsw_errors=%0d",
+                                fbsw_toggles - toggles_before, errors, fbsw_bad)};
+    if (release_s > 0.0)
+      values = {values, $sformatf(" release_delay_ns=%0.1f", release_s * 1e9)};
+    if (probe_edge >= 0)
+      values = {values, $sformatf(" cmp_at_edge_%0d=%b expected_cmp=%b", probe_edge,
+                                  cmp_seen[probe_edge], probe_cmp)};
+    report(column.logic_block.d1 == d1_e && column.logic_block.d2 == d2_e && code == code_e
+           && valid === 1'b1 && (code_wanted < 0 || code == code_wanted) && errors == 0
+           && fbsw_bad == 0 && opened == 2 * open_edge && fbsw_toggles - toggles_before == 2
+           && probe_ok, name, values);
   endtask
 
   // Reset release: the sequencer starts cycle 0 on the second rising edge
@@ -251,10 +247,11 @@ module sequencer_tb;
   endfunction
 
   initial begin
-    int start_unknowns, mid_unknowns, pulses_before, conversions_before, toggles;
+    int start_unknowns, mid_unknowns, pulses_before, conversions_before;
     bit start_values, mid_values;
 
     $display("plan %0d cases", CASES);
+    column.use_ideal_parameters();
 
     // Outputs at power-up reset
     #1 rst_n = 1'b0;
@@ -287,6 +284,16 @@ module sequencer_tb;
     convert("under_range", -2.0, 0.0, 0.0, 0);
     convert("below_zero", -0.5, 0.0, 0.0, 0);
     convert("over_range", 1030.0, 0.0, 0.0, 1023);
+
+    // Window edges and the forced decision
+    // A 12 LSB offset trips the comparator on the parking level already, which SYNC drops at
+    // edge 24. A release from the coarse phase that takes 3.5 cycles from SADC2 leaves CMP low
+    // at edge 64. Above the last coarse level, or with a comparator that trips 20 LSB late,
+    // nothing trips in the coarse phase and the decision is forced at edge 56.
+    convert("coarse_window_25", 10.5, 12.0, 0.0, 10, -1, 0.0, 24, 1'b0);
+    convert("fine_window_65", 415.5, 0.0, 0.0, 415, -1, 3.5 * PERIOD * 1e-9, 64, 1'b0);
+    convert("forced_decision_56", 1024.5, 0.0, 0.0, 1023, -1, 0.0, 56, 1'b1);
+    convert("forced_late_comparator_56", 1010.5, -20.0, 0.0, 1010, -1, 0.0, 56, 1'b1);
 
     // Back to back across large steps, counting VALID strobes
     pulses_before      = valid_pulses;
