@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion boundaries carries load-cut redundancy hold-resolution crossings rtl string layout test tb check signoff
+.PHONY: all conversion boundaries carries load-cut redundancy hold-resolution crossings model-records rtl string layout test tb check signoff
 
 all: conversion
 
@@ -69,6 +69,19 @@ crossings: rtl string layout
 	signoff sim sweeps/crossings.toml ramp loop noise hold comparator sampler --corner $(CROSSINGS) \
 	    --samples 0 -j 4 --out build/sweeps/crossings; status=$$?; \
 	    cat build/sweeps/crossings/spec/table.md && exit $$status
+
+# the model bench at every corner, then a ramp histogram of 64 hits a code and a sine of 16384
+# samples on each corner's parameters (design note on the model's records)
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-records: rtl string layout
+	signoff sim signoff/adc.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 \
+	    --out build/model_records/bench; status=$$?; \
+	    cat build/model_records/bench/spec/table.md; \
+	    $(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),build/model_records/bench/spec/model/$(corner)/parameters.txt) \
+	        --out build/model_records/long && exit $$status
+
+space := $(empty) $(empty)
+comma := ,
 
 # sequencer image for d_cosim
 rtl:

@@ -2,6 +2,7 @@ Column ADC: back-to-back conversions, mid-scale then three across a coarse bound
 .include cells/slice.sp
 .include cells/adc.sp
 .include benches/pixel.sp
+.include benches/routed_delays.inc
 .include benches/sequencer_cosim.inc
 
 * Inputs in LSB: the first conversion is mid-scale and gives the column offset, the other three

@@ -1,6 +1,5 @@
 * Sequencer in ngspice, run by Icarus through d_cosim
-.include benches/routed_delays.inc
-
+* FBSW and the tap bits take the parameters of benches/routed_delays.inc, which the deck includes
 .subckt sequencer_cosim clk rst_n cmp az ms mr fbsw sadc1 sadc2
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vddl vss

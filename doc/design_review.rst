@@ -56,8 +56,8 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
      - serious
      - Fine level j is VREF + (47 − j)·LSB/γ, so D2 = floor(x − 32·D1 + 16) and the code is
        floor(x).
-     - sequencer testbench (codes 0, 176 and 1023 for x = 0.3, 176.5 and 1023.5); the
-       conversion bench prints the raw mid-scale code. The model's cases are *to come*.
+     - sequencer testbench around the model (codes 0, 176 and 1023 for x = 0.3, 176.5 and
+       1023.5, row logic_bench); the conversion bench prints the raw mid-scale code.
    * - R5
      - One SYNC register could not both hold FBSW open and re-arm for the fine trip. For
        x = 404 the code came out 368 or 431.
@@ -153,8 +153,8 @@ come. Rows marked *to come* are on the pending list (signoff/pending) until thei
        lets the bus move before the level is held, by about 7 LSB at 1 ns.
      - serious
      - δ is the transistor cell tap_delay in every tap-select line.
-     - ramp bench through the tap path. Output-delay constraints of FBSW and the tap bits in
-       the flow, and routed delays in the conversion and hold benches, are *to come*.
+     - ramp bench through the tap path; the flow's output delays on FBSW and the tap bits (rows
+       flow_setup and flow_hold), and their routed delays in the conversion and hold benches.
    * - S3
      - The sampler bench took its reference from the same column line that the sampler
        kicks, so the kick's residue cancelled.
@@ -265,3 +265,29 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - CH is seven units and a trim unit at the array's spare site, set from γ on the extracted
        slice.
      - slice configuration, row fine_gain at tt, ss_cold and ff_hot.
+   * - C10
+     - A DNL taken from a histogram of 16 hits a code with the noise on carries about 0.44 LSB of
+       counting noise in its largest code, so the model's DNL row would measure its own histogram.
+     - serious
+     - DNL, INL, missing codes and the agreement come from the model's transition levels with its
+       noise off (a scan in 1/4 LSB steps, each level bisected to 1/1024 LSB); the noise serves the
+       SNDR alone. The block simulations use the hold bench's simulator settings.
+     - model bench at every corner (rows model_dnl, model_missing_codes, model_inl, model_sndr);
+       `make model-records` for a 64-hit histogram with the noise on (design note on the model).
+   * - C11
+     - A fault on a model row reruns the model bench at every corner, and a parameter out of range
+       stops the bench, which is no catch.
+     - serious
+     - The bench's transistor part is the three boundary conversions alone, and its parameter
+       ranges are broad and physical (a level within half a coarse step, an offset within 20 mV).
+     - the string fault (one segment of coarse unit 15 drawn 4.5 um long), caught by model_dnl
+       with every parameter in range.
+   * - C12
+     - An output delay that forces FBSW within 2 ns of the rising edge gives the falling-edge
+       register that closes FBSW at cycle 0.5 about −9 ns of setup slack.
+     - serious
+     - The rising-edge paths to FBSW and the tap bits carry output delays (FBSW within 1.5 ns,
+       no tap bit before 0.3 ns), and the falling-edge paths to FBSW and SADC1 have their own
+       requirement, within 2 ns of the falling edge, with no false path.
+     - flow bench (rows flow_setup, flow_hold, flow_drc); the routed delays of FBSW and the tap
+       bits are the sequencer wrapper's output delays in the conversion and hold benches.

@@ -63,3 +63,30 @@ def sndr_db(codes, cycles):
     if signal <= 0 or rest <= 0:
         raise MeasureError("no tone or no noise in the spectrum")
     return float(10 * np.log10(signal / rest))
+
+
+def histogram_dnl(counts):
+    """DNL of codes 1..1022 from a ramp's code histogram, against the mean count of those codes.
+
+    Codes 0 and 1023 also collect the ramp beyond the span, so they are left out. With M hits a
+    code, the counting alone gives each code's DNL a sigma of about 1/sqrt(M).
+    """
+    counts = np.asarray(counts, dtype=float)
+    if counts.shape != (CODES,):
+        raise MeasureError(f"expected {CODES} code counts, got {counts.shape[0]}")
+    inner = counts[1:-1]
+    mean = np.mean(inner)
+    if not mean > 0:
+        raise MeasureError("the histogram holds no codes between 0 and 1023")
+    return inner / mean - 1.0
+
+
+def read_histogram(path):
+    """Counts of codes 0..1023, each code once and in order."""
+    rows = read_rows(path, 2, least_rows=CODES)
+    if [row[0] for row in rows] != list(range(CODES)):
+        raise MeasureError(f"{path}: expected codes 0 to {CODES - 1} in order, one line each")
+    counts = np.array([row[1] for row in rows])
+    if np.any(counts < 0) or np.any(counts != np.floor(counts)):
+        raise MeasureError(f"{path}: counts must be whole numbers of zero or more")
+    return counts

@@ -51,8 +51,8 @@ module adc_model (
   localparam int  SAMPLER_POINTS = 9;
   localparam int  COMMON_MODES = 3;
   localparam int  OVERDRIVES = 6;
-  localparam int  PARAMETER_COUNT = 13 + 32 + 64 + 2 * HOLD_POINTS + 2 * SAMPLER_POINTS
-                                    + 2 * COMMON_MODES + OVERDRIVES + COMMON_MODES * OVERDRIVES;
+  localparam int  PARAMETER_COUNT = 9 + 32 + 64 + 2 * HOLD_POINTS + 2 * SAMPLER_POINTS
+                                    + 2 * COMMON_MODES + OVERDRIVES + 2 * COMMON_MODES * OVERDRIVES;
 
   // Parameters, SI units
   real vref_v, az_level_v, park_level_v, gamma;
@@ -66,6 +66,7 @@ module adc_model (
   real comparator_offset_v[COMMON_MODES];
   real comparator_overdrive_v[OVERDRIVES];
   real comparator_delay_s[COMMON_MODES * OVERDRIVES];
+  real comparator_fine_delay_s[COMMON_MODES * OVERDRIVES];
   real tap_delay_s, bus_tau_s, noise_v;
   real string_sigma_coarse, string_sigma_fine;
   bit  loaded = 1'b0;
@@ -80,32 +81,55 @@ module adc_model (
   // ---------------------------------------------------------------------------------------------
   // Parameter file
 
+  // Icarus compares strings in if statements, not in case labels
   task automatic set_parameter(input string name, input int index, input real value,
                                inout int count);
     int size;
-    case (name)
-      "vref_v":                 begin size = 1;   vref_v = value; end
-      "az_level_v":             begin size = 1;   az_level_v = value; end
-      "park_level_v":           begin size = 1;   park_level_v = value; end
-      "gamma":                  begin size = 1;   gamma = value; end
-      "tap_delay_s":            begin size = 1;   tap_delay_s = value; end
-      "bus_tau_s":              begin size = 1;   bus_tau_s = value; end
-      "noise_v":                begin size = 1;   noise_v = value; end
-      "string_sigma_coarse":    begin size = 1;   string_sigma_coarse = value; end
-      "string_sigma_fine":      begin size = 1;   string_sigma_fine = value; end
-      "coarse_level_v":         begin size = 32;  if (index < size) coarse_level_v[index] = value; end
-      "fine_level_v":           begin size = 64;  if (index < size) fine_level_v[index] = value; end
-      "hold_level":             begin size = HOLD_POINTS; if (index < size) hold_level[index] = value; end
-      "hold_error_v":           begin size = HOLD_POINTS; if (index < size) hold_error_v[index] = value; end
-      "sampler_vin_v":          begin size = SAMPLER_POINTS; if (index < size) sampler_vin_v[index] = value; end
-      "sampler_error_v":        begin size = SAMPLER_POINTS; if (index < size) sampler_error_v[index] = value; end
-      "comparator_vin_v":       begin size = COMMON_MODES; if (index < size) comparator_vin_v[index] = value; end
-      "comparator_offset_v":    begin size = COMMON_MODES; if (index < size) comparator_offset_v[index] = value; end
-      "comparator_overdrive_v": begin size = OVERDRIVES; if (index < size) comparator_overdrive_v[index] = value; end
-      "comparator_delay_s":     begin size = COMMON_MODES * OVERDRIVES;
-                                      if (index < size) comparator_delay_s[index] = value; end
-      default: $fatal(1, "parameter file: unknown parameter %s", name);
-    endcase
+    size = 1;
+    if (name == "vref_v") vref_v = value;
+    else if (name == "az_level_v") az_level_v = value;
+    else if (name == "park_level_v") park_level_v = value;
+    else if (name == "gamma") gamma = value;
+    else if (name == "tap_delay_s") tap_delay_s = value;
+    else if (name == "bus_tau_s") bus_tau_s = value;
+    else if (name == "noise_v") noise_v = value;
+    else if (name == "string_sigma_coarse") string_sigma_coarse = value;
+    else if (name == "string_sigma_fine") string_sigma_fine = value;
+    else if (name == "coarse_level_v") begin
+      size = 32;
+      if (index >= 0 && index < size) coarse_level_v[index] = value;
+    end else if (name == "fine_level_v") begin
+      size = 64;
+      if (index >= 0 && index < size) fine_level_v[index] = value;
+    end else if (name == "hold_level") begin
+      size = HOLD_POINTS;
+      if (index >= 0 && index < size) hold_level[index] = value;
+    end else if (name == "hold_error_v") begin
+      size = HOLD_POINTS;
+      if (index >= 0 && index < size) hold_error_v[index] = value;
+    end else if (name == "sampler_vin_v") begin
+      size = SAMPLER_POINTS;
+      if (index >= 0 && index < size) sampler_vin_v[index] = value;
+    end else if (name == "sampler_error_v") begin
+      size = SAMPLER_POINTS;
+      if (index >= 0 && index < size) sampler_error_v[index] = value;
+    end else if (name == "comparator_vin_v") begin
+      size = COMMON_MODES;
+      if (index >= 0 && index < size) comparator_vin_v[index] = value;
+    end else if (name == "comparator_offset_v") begin
+      size = COMMON_MODES;
+      if (index >= 0 && index < size) comparator_offset_v[index] = value;
+    end else if (name == "comparator_overdrive_v") begin
+      size = OVERDRIVES;
+      if (index >= 0 && index < size) comparator_overdrive_v[index] = value;
+    end else if (name == "comparator_delay_s") begin
+      size = COMMON_MODES * OVERDRIVES;
+      if (index >= 0 && index < size) comparator_delay_s[index] = value;
+    end else if (name == "comparator_fine_delay_s") begin
+      size = COMMON_MODES * OVERDRIVES;
+      if (index >= 0 && index < size) comparator_fine_delay_s[index] = value;
+    end else
+      $fatal(1, "parameter file: unknown parameter %s", name);
     if (index < 0 || index >= size)
       $fatal(1, "parameter file: %s has no index %0d", name, index);
     count++;
@@ -160,7 +184,10 @@ module adc_model (
       comparator_offset_v[k] = 0.0;
     end
     for (int m = 0; m < OVERDRIVES; m++) comparator_overdrive_v[m] = 0.25e-3 * (1 << m);
-    for (int i = 0; i < COMMON_MODES * OVERDRIVES; i++) comparator_delay_s[i] = 2e-9;
+    for (int i = 0; i < COMMON_MODES * OVERDRIVES; i++) begin
+      comparator_delay_s[i] = 2e-9;
+      comparator_fine_delay_s[i] = 2e-9;
+    end
     tap_delay_s = 3e-9;
     bus_tau_s = 1e-9;
     noise_v = 0.0;
@@ -261,6 +288,17 @@ module adc_model (
     return line(level, hold_level[k], hold_level[k+1], hold_error_v[k], hold_error_v[k+1]);
   endfunction
 
+  // The comparator's offset is measured through the whole sampling sequence at three inputs, so
+  // it holds the sampler's error there already. The sampler adds only what its error departs
+  // from a straight line between those inputs.
+  function automatic real sampler_residual(input real v);
+    int k;
+    k = 0;
+    while (k < COMMON_MODES - 2 && v >= comparator_vin_v[k+1]) k++;
+    return sampler_error(v) - line(v, comparator_vin_v[k], comparator_vin_v[k+1],
+                                   sampler_error(comparator_vin_v[k]), sampler_error(comparator_vin_v[k+1]));
+  endfunction
+
   function automatic real comparator_offset(input real v);
     int k;
     k = 0;
@@ -270,27 +308,33 @@ module adc_model (
   endfunction
 
   // Delay at common mode k against overdrive, on log-log axes between the measured overdrives.
-  // Below the smallest one the delay follows the 1/overdrive law of a slow regeneration.
-  function automatic real delay_at_mode(input int k, input real overdrive);
+  // Below the smallest one the delay follows the 1/overdrive law of a slow regeneration. The
+  // coarse table was taken on a step of a coarse step, the fine one on a step of one LSB, because
+  // the comparator answers a small step from near its balance sooner.
+  function automatic real table_delay(input bit fine, input int i);
+    return fine ? comparator_fine_delay_s[i] : comparator_delay_s[i];
+  endfunction
+
+  function automatic real delay_at_mode(input bit fine, input int k, input real overdrive);
     int m;
     if (overdrive < comparator_overdrive_v[0])
-      return comparator_delay_s[k * OVERDRIVES] * comparator_overdrive_v[0] / overdrive;
+      return table_delay(fine, k * OVERDRIVES) * comparator_overdrive_v[0] / overdrive;
     m = 0;
     while (m < OVERDRIVES - 2 && overdrive >= comparator_overdrive_v[m+1]) m++;
     return $exp(line($ln(overdrive), $ln(comparator_overdrive_v[m]), $ln(comparator_overdrive_v[m+1]),
-                     $ln(comparator_delay_s[k * OVERDRIVES + m]),
-                     $ln(comparator_delay_s[k * OVERDRIVES + m + 1])));
+                     $ln(table_delay(fine, k * OVERDRIVES + m)),
+                     $ln(table_delay(fine, k * OVERDRIVES + m + 1))));
   endfunction
 
   // ... then linear in the common mode
-  function automatic real comparator_delay(input real v, input real overdrive);
+  function automatic real comparator_delay(input bit fine, input real v, input real overdrive);
     int k;
     real drive;
     drive = overdrive > 1e-9 ? overdrive : 1e-9;
     k = 0;
     while (k < COMMON_MODES - 2 && v >= comparator_vin_v[k+1]) k++;
-    return line(v, comparator_vin_v[k], comparator_vin_v[k+1], delay_at_mode(k, drive),
-                delay_at_mode(k + 1, drive));
+    return line(v, comparator_vin_v[k], comparator_vin_v[k+1], delay_at_mode(fine, k, drive),
+                delay_at_mode(fine, k + 1, drive));
   endfunction
 
   // ---------------------------------------------------------------------------------------------
@@ -374,7 +418,7 @@ module adc_model (
       crossing = t;
     else
       crossing = t + bus_tau_s * 1e9 * $ln((now_d - final_d) / (threshold - final_d));
-    arrival = crossing + 1e9 * comparator_delay(vin_sampled,
+    arrival = crossing + 1e9 * comparator_delay(sadc2 && !fbsw, vin_sampled,
                                                 want_trip ? threshold - final_d : final_d - threshold);
 
     // A change already on its way comes no later for a larger overdrive
@@ -418,7 +462,7 @@ module adc_model (
     real noise;
     if (!loaded) $fatal(1, "the model converts before its parameters are loaded");
     noise = noise_on ? noise_v * noise_gauss() : 0.0;
-    vin_sampled = vin + sampler_error(vin) + noise;
+    vin_sampled = vin + sampler_residual(vin) + noise;
     az_reference = bus_at($realtime);
     threshold = comparator_offset(vin_sampled);
     sampled = 1'b1;

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// Records of the column model: transition levels, a sine's codes, or the comparator's input at
-// the fine edges of given inputs, as chosen by +mode. Inputs are in LSB of the 1.0 to 2.0 V span.
+// Records of the column model: transition levels, a sine's codes, a ramp's code histogram, or the
+// comparator's input at the fine edges of given inputs, as chosen by +mode. Inputs are in LSB of
+// the 1.0 to 2.0 V span.
 module model_tb;
 
   localparam real PERIOD = 20.0;
@@ -43,10 +44,11 @@ module model_tb;
 
   // Transition level T[k], the least input that gives a code of k or more, from a scan in steps
   // of 1/4 LSB refined by bisection to 1/1024 LSB
-  localparam real SCAN_FROM = -2.0;
-  localparam real SCAN_TO = 1026.0;
+  // wide enough for a column offset of 40 LSB either way
+  localparam real SCAN_FROM = -48.0;
+  localparam real SCAN_TO = 1072.0;
   localparam real SCAN_STEP = 0.25;
-  localparam int  SCAN_POINTS = 4113;  // (SCAN_TO - SCAN_FROM) / SCAN_STEP + 1
+  localparam int  SCAN_POINTS = 4481;  // (SCAN_TO - SCAN_FROM) / SCAN_STEP + 1
   localparam int  BISECTIONS = 8;
 
   int scan_code[SCAN_POINTS];
@@ -91,6 +93,20 @@ module model_tb;
     $fclose(file);
   endtask
 
+  // Code histogram of a slow ramp, HITS conversions a code on average, with the noise on
+  task automatic histogram(input string path, input int hits);
+    int file, code_here, counts[1024];
+    foreach (counts[k]) counts[k] = 0;
+    for (int n = 0; n < 1026 * hits; n++) begin
+      convert(-1.0 + (n + 0.5) / hits, code_here);
+      counts[code_here]++;
+    end
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "%s cannot be written", path);
+    foreach (counts[k]) $fdisplay(file, "%0d %0d", k, counts[k]);
+    $fclose(file);
+  endtask
+
   // Given inputs, written as the conversion bench writes its records
   task automatic inputs(input string list, input string folder);
     int    file_in, summary, edges, index, code_here;
@@ -122,7 +138,7 @@ module model_tb;
     if ($value$plusargs("parameters=%s", parameters)) column.load_parameters(parameters);
     else if ($test$plusargs("ideal")) column.use_ideal_parameters();
     else $fatal(1, "give +parameters=FILE or +ideal");
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "give +mode=transitions, sine or inputs");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "give +mode=transitions, sine, histogram or inputs");
     if (!$value$plusargs("out=%s", output_path)) $fatal(1, "give +out=PATH");
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "give +seed=N for the string and the noise");
     column.draw_string(seed);
@@ -140,6 +156,10 @@ module model_tb;
         $fatal(1, "the sine takes +samples=N +cycles=M +amplitude=LSB");
       column.noise_on = 1'b1;
       sine(output_path, samples, cycles, amplitude);
+    end else if (mode == "histogram") begin
+      if (!$value$plusargs("hits=%d", samples)) $fatal(1, "the histogram takes +hits=N");
+      column.noise_on = 1'b1;
+      histogram(output_path, samples);
     end else if (mode == "inputs") begin
       if (!$value$plusargs("inputs=%s", list)) $fatal(1, "give +inputs=FILE");
       inputs(list, output_path);

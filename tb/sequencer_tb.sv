@@ -50,17 +50,18 @@ module sequencer_tb;
   endfunction
 
   // Slow release
-  // Only the delay at the last overdrive of the table is raised, so that the release at SADC2
-  // takes release_s while trips of up to a few mV keep the ideal delay. Beyond the last point
-  // the model extends the log-log line of the last segment, which we solve for here.
+  // Only the delay at the last overdrive of the fine table (the one that applies once SADC2 has
+  // closed) is raised, so that the release at SADC2 takes release_s while trips of up to a few mV
+  // keep the ideal delay. Beyond the last point the model extends the log-log line of the last
+  // segment, which we solve for here.
   task automatic slow_release(input real overdrive_v, input real release_s);
     real low_v, high_v, low_s;
     low_v  = column.comparator_overdrive_v[OVERDRIVES-2];
     high_v = column.comparator_overdrive_v[OVERDRIVES-1];
     if (overdrive_v <= high_v) $fatal(1, "slow release: overdrive %g V is inside the table", overdrive_v);
     for (int k = 0; k < COMMON_MODES; k++) begin
-      low_s = column.comparator_delay_s[k*OVERDRIVES + OVERDRIVES - 2];
-      column.comparator_delay_s[k*OVERDRIVES + OVERDRIVES - 1] =
+      low_s = column.comparator_fine_delay_s[k*OVERDRIVES + OVERDRIVES - 2];
+      column.comparator_fine_delay_s[k*OVERDRIVES + OVERDRIVES - 1] =
           low_s * $exp($ln(release_s / low_s) * $ln(high_v / low_v) / $ln(overdrive_v / low_v));
     end
   endtask

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.linearity import linearity, read_transitions, sndr_db, worst
+from measure.linearity import histogram_dnl, linearity, read_histogram, read_transitions, sndr_db, worst
 from measure.readings import MeasureError
 
 CODES = 1024
@@ -115,3 +115,31 @@ def test_read_garbled_transitions_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_transitions(str(tmp_path / "none.txt"))
+
+
+def test_histogram_of_a_flat_ramp():
+    counts = np.full(CODES, 16)
+    counts[0] = counts[-1] = 40
+    assert np.max(np.abs(histogram_dnl(counts))) == 0.0
+
+
+def test_histogram_with_a_wide_and_a_missing_code():
+    counts = np.full(CODES, 16)
+    counts[100] = 24
+    counts[700] = 0
+    dnl = histogram_dnl(counts)
+    mean = (16 * 1020 + 24) / 1022
+    assert dnl[99] == pytest.approx(24 / mean - 1)
+    assert dnl[699] == pytest.approx(-1.0)
+
+
+def test_histogram_of_the_wrong_length_fails():
+    with pytest.raises(MeasureError):
+        histogram_dnl(np.full(CODES - 1, 16))
+
+
+def test_read_histogram_with_a_fraction_fails(tmp_path):
+    path = tmp_path / "histogram.txt"
+    path.write_text("".join(f"{k} {16.5 if k == 3 else 16}\n" for k in range(CODES)))
+    with pytest.raises(MeasureError):
+        read_histogram(str(path))
