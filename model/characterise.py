@@ -38,6 +38,11 @@ LAG_EXPONENT = 0.6
 DELAY_WINDOW = 60e-9
 DELAY_WINDOW_LONG = 200e-9
 
+# Between the fine table's steps the comparator must let go of a trip of up to 8 mV and settle one
+# LSB above its threshold, as it sits before a fine trip. At ss_cold and ss_hot 20 ns left it
+# still tripped.
+FINE_RECOVERY = 200e-9
+
 MAX_PARALLEL = 2
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -538,9 +543,11 @@ class Runner:
         overrides = {"vin": vin, "offset": offset, "window": DELAY_WINDOW}
         overrides.update({f"overdrive{index}": value for index, value in enumerate(OVERDRIVES)})
         tables = []
-        for phase, step_above in (("", COARSE_STEP), ("_fine", LSB)):
+        for phase, step_above, recovery in (("", COARSE_STEP, None), ("_fine", LSB, FINE_RECOVERY)):
             overrides["step_above"] = step_above
             overrides["window"] = DELAY_WINDOW
+            if recovery is not None:
+                overrides["recovery"] = recovery
             values, _ = self.run("model/decks/comparator_delay.sp", f"{name}{phase}_delay", overrides)
             delays = comparator_delays(values, f"{name}{phase}_delay")
             if None in delays:
