@@ -4,6 +4,8 @@ conversions on transistors at the same inputs."""
 
 import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
@@ -29,6 +31,8 @@ SINE_AMPLITUDE_LSB = 500.0
 
 SOURCES = ["model/model_tb.sv", "model/adc_model.sv", "rtl/sequencer.sv"]
 
+ROOT_PATH = re.compile(r"\$ROOT/([^\s\"\]]+)")
+
 
 class BenchError(Exception):
     pass
@@ -48,24 +52,35 @@ def start_transistor_run(folder):
     overrides = {"conversions": len(BOUNDARY_INPUTS)}
     overrides.update({f"x{index}": value for index, value in enumerate(BOUNDARY_INPUTS)})
     text = compose_deck(ROOT / "benches" / "conversion.sp", overrides)
-    (folder / "boundary.sp").write_text(inline_root_includes(text))
+    (folder / "boundary.sp").write_text(inline_root_includes(text, folder))
     log = open(folder / "boundary.log", "w")
     return subprocess.Popen(["ngspice", "-b", "boundary.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def inline_root_includes(text):
-    """Included project files that name $ROOT (the d_cosim image's path) are inlined with the root
-    filled in, as signoff does for its own decks."""
+def inline_root_includes(text, folder):
+    """Included project files that name $ROOT (the d_cosim image's path) are inlined, and each file
+    under $ROOT that they name is copied into FOLDER and named there, as signoff does for its own
+    decks. ngspice lowercases the path in a d_cosim model line, so a path with capitals would not
+    be found."""
     lines = []
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
             path = pathlib.Path(fields[1])
             if path.is_relative_to(ROOT) and "$ROOT" in path.read_text():
-                lines.append(path.read_text().replace("$ROOT", str(ROOT)))
+                lines.append(ROOT_PATH.sub(lambda match: local_copy(match.group(1), folder), path.read_text()))
                 continue
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def local_copy(relative, folder):
+    source = ROOT / relative
+    if not source.is_file():
+        raise BenchError(f"{source} is missing; run make rtl first")
+    target = folder / source.name.lower()
+    shutil.copyfile(source, target)
+    return f"./{target.name}"
 
 
 def finish_transistor_run(process, folder):
