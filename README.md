@@ -56,6 +56,28 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 | vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.073 | 0.205 | 0.741 | 0.158 | open |
 | vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
 
+The conversion and hold benches have since taken the routed sequencer's delays of FBSW and the
+tap bits, so their rows above predate that change. The model, logic and flow rows were added after
+that run. Their figures so far come from
+`signoff sim` of their benches on commit daa4ac4's tree (model at tt and ff_hot; the model's
+blocks as in the rows above, extracted slice and schematics), and from the logic and flow
+benches on commit 26d2905's tree; the CI run of the present commit repeats all of them.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | | | 0.217 | met where run |
+| model_missing_codes (model) | 0 | 0 | | | 0 | met where run |
+| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | | | 0.261 | met where run |
+| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | | | 59.76 | met where run |
+| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | | | 0.046 | met where run |
+| logic_bench, failures (Icarus) | 0 | 0 | | | | met |
+| logic_reset, unknown outputs (Icarus) | 0 | 0 | | | | met |
+| flow_setup, ns (routed, slow and fast Liberty, 5 % derate) | ≥ 0 | 0.079 | | | | met |
+| flow_hold, ns (same) | ≥ 0 | 0.069 | | | | met |
+| flow_drc, violations (routed) | 0 | 0 | | | | met |
+
+The datasheet (doc/datasheet.md) describes the IP as a user picks it up, with its curves.
+
 The planted bias fault (the IBIAS diode drawn 1 um long) is caught by ramp_stability at ff_hot
 (55.8 degrees). The drawn slice signs off on its own (`signoff run signoff/slice.toml`: zero DRC
 errors in the kit's KLayout deck, LVS match, fine gain within ±0.3 LSB at tt, ss_cold and ff_hot,
@@ -80,11 +102,20 @@ which is listed in `signoff/pending`.
 
 The open rows, their best figures and the attempts made are in the design note on the open rows;
 the crossings beyond the four corners are in the design note on the crossings (run before the
-dummies). The model rows (DNL, missing codes, INL, SNDR, agreement), the logic rows and the flow
-rows have no bench yet and stand open in `signoff/pending`. The conversion bench takes about 9
-minutes of CPU at tt, against an aim of 5 (`signoff sim` of that bench at tt, working tree on top of
-commit 0301c3d). Study runs outside CI are make targets with their notes: `make boundaries`,
-`make carries`, `make load-cut`, `make redundancy`, `make hold-resolution` and `make crossings`.
+dummies). The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5
+(`signoff sim` of that bench at tt, working tree on top of commit 0301c3d). Study runs outside
+CI are make targets with their notes: `make boundaries`, `make carries`, `make load-cut`,
+`make redundancy`, `make hold-resolution`, `make crossings` and `make model-records`.
+
+The model (model/adc_model.sv) is one column and its share of the ramp generator, written as the
+design's equations and run by the product's sequencer; the model bench (model/bench.py) takes its
+parameters from block simulations at each corner and compares it with a transistor run of the
+boundary conversions (design note on the model). The sequencer's bench and reset test run around
+the model (tb/), and flow/run.py takes the sequencer through the kit's OpenROAD flow; its routed
+delays of FBSW and the tap bits are the sequencer wrapper's output delays in the conversion and
+hold benches (benches/routed_delays.inc). The planted faults are a slip in the bias cell
+(ramp_stability), a slip in the sequencer's coarse window (logic_bench), one segment of the ramp
+string drawn too long (model_dnl) and the slice's layout fault (signoff/slice.toml).
 
 ## Set-up
 
@@ -94,7 +125,9 @@ commit 0301c3d). Study runs outside CI are make targets with their notes: `make 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it.
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice 45,
-Icarus Verilog 13, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT`. A run of
+Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (flow/run.py looks in /opt/orfs/flow when it is unset, and says so) and the IHP
+SG13G2 kit under `$PDK_ROOT`. doc/plots.py also needs matplotlib, which CI does not run. A run of
 `signoff run signoff/adc.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints.
@@ -110,4 +143,6 @@ Icarus Verilog 13, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT
 | measure/ | Measurements that a deck cannot make (SFDR, hold spread, boundary error) |
 | tests/ | pytest cases of the measurements |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Review table of the plan and the design notes |
+| model/ | The real-number model, its testbench, its bench and the block characterisation decks |
+| flow/ | The sequencer's OpenROAD flow: script, configuration and constraints |
+| doc/ | Datasheet and its plots, review table of the plan and the design notes |
