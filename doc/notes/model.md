@@ -77,3 +77,21 @@ narrower than 2/1024 LSB is missing. The SNDR is taken from 2048 conversions of 
 as measure/boundary.py reads them) of the model and of a transistor run of the conversion bench's
 three boundary inputs (x = 980.5, 992.5 and 1004.5, without its mid-scale conversion), at the
 inputs that the transistor run sampled.
+
+## Figures so far
+
+| Corner | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | Agreement (LSB) |
+|---|---|---|---|---|---|
+| tt | 0.126 | 0.294 | 0 | 59.84 | 0.070 |
+| ff_hot | 0.217 | 0.261 | 0 | 59.76 | 0.046 |
+
+Both rows are `signoff sim` of the model bench on the tree of commit daa4ac4 (tt after the fine
+delay table was added; ff_hot in a run of three corners whose ss_cold and ss_hot runs stopped in
+the fine delay deck, mended in commit b2529a2). On the parameter files of b2529a2's
+characterisation at ss_cold and ss_hot (model/characterise.py alone, without the transistor run)
+the model's transition levels gave DNL −0.068 and 0.154 LSB and INL −0.280 and −0.816 LSB, with
+no missing code. The CI run of each commit repeats the bench at every corner.
+
+`make model-records` (a ramp histogram of 64 hits a code and a sine of 16384 samples at each
+corner) has not produced a record yet: a run of model/records.py on the parameter files above
+was stopped before its first histogram finished, to leave the cores to CI.
