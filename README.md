@@ -57,19 +57,19 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 | vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
 
 The conversion and hold benches have since taken the routed sequencer's delays of FBSW and the
-tap bits, so their rows above predate that change. The model, logic and flow rows were added after
-that run. Their figures so far come from
-`signoff sim` of their benches on commit daa4ac4's tree (model at tt and ff_hot; the model's
-blocks as in the rows above, extracted slice and schematics), and from the logic and flow
-benches on commit 26d2905's tree; the CI run of the present commit repeats all of them.
+tap bits, so their rows above predate that change. The model, logic and flow rows were added after that run. The model's figures at tt, ss_hot and
+ff_hot are from the model bench in the CI run of commit 4eeca09 on a clean clone (the same as
+`signoff sim` on commit daa4ac4's tree gave at tt and ff_hot); that run had not finished ss_cold
+when this table was written. The logic and flow figures are from their benches on commit
+26d2905's tree. The model's blocks are the extracted slice and the schematics above.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | | | 0.217 | met where run |
-| model_missing_codes (model) | 0 | 0 | | | 0 | met where run |
-| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | | | 0.261 | met where run |
-| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | | | 59.76 | met where run |
-| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | | | 0.046 | met where run |
+| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | | 0.154 | 0.217 | met where run |
+| model_missing_codes (model) | 0 | 0 | | 0 | 0 | met where run |
+| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | | 0.816 | 0.261 | met where run |
+| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | | 58.16 | 59.76 | met where run |
+| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | | 1.0009 | 0.046 | open |
 | logic_bench, failures (Icarus) | 0 | 0 | | | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | | | met |
 | flow_setup, ns (routed, slow and fast Liberty, 5 % derate) | ≥ 0 | 0.079 | | | | met |

@@ -95,8 +95,9 @@ Figures of the transistor benches are from the CI run of commit 674d410 (`signof
 signoff/adc.toml` on a clean clone), with the column slice drawn and extracted and the ramp
 generator, level shifters and tap delays as schematics; the conversion and hold benches have
 since taken the routed sequencer's output delays, and their figures here predate that. The model
-figures are from `signoff sim` of the model bench on commit daa4ac4's tree at tt and ff_hot, the
-logic and flow figures from their benches on commit 26d2905's tree. Mismatch rows give 3 sigma of
+figures at tt, ss_hot and ff_hot are from the model bench in the CI run of commit 4eeca09 on a
+clean clone (not finished at ss_cold when this was written), the logic and flow figures from their
+benches on commit 26d2905's tree. Mismatch rows give 3 sigma of
 16 samples about the mean. The noise is an estimate from .noise, as ngspice has no periodic noise
 analysis.
 
@@ -111,11 +112,11 @@ analysis.
 | Ramp buffer phase margin, deg (coarse tree) | ≥ 60 | 68.8 | 75.6 | 71.2 | 60.8 | schematic |
 | VREF buffer phase margin, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | schematic |
 | Power, ramp generator and one column, mW | ≤ 5 | 4.36 | | | | extracted slice |
-| DNL, LSB | ±0.5 | 0.126 | | | 0.217 | model |
-| Missing codes | 0 | 0 | | | 0 | model |
-| INL against the end-point line, LSB | ±1 | 0.294 | | | 0.261 | model |
-| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.84 | | | 59.76 | model |
-| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | | | 0.046 | model and extracted slice |
+| DNL, LSB | ±0.5 | 0.126 | | 0.154 | 0.217 | model |
+| Missing codes | 0 | 0 | | 0 | 0 | model |
+| INL against the end-point line, LSB | ±1 | 0.294 | | 0.816 | 0.261 | model |
+| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.84 | | 58.16 | 59.76 | model |
+| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | | 1.0009 | 0.046 | model and extracted slice |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, ns; routing violations | ≥ 0; 0 | 0.079, 0.069; 0 | | | | routed sequencer, slow and fast Liberty, 5 % derate |
 | Column slice area, um² | reported | 29,643 | | | | layout |
@@ -170,4 +171,5 @@ record three attempts at each, and signoff/pending lists them.
 - Fine-window shift (a line of the redundancy budget): −3.008 LSB at ff_hot against ±3 LSB.
 - The ramp buffer's phase margin with the fine tree selected is 57.6 degrees at ff_hot; the
   stability row is measured with the coarse tree.
-- The model's rows at ss_cold and ss_hot come from the CI run alone.
+- The model agrees with the transistors within 1.0009 LSB at ss_hot against 1 LSB: its fine trips
+  there come about one LSB later than the transistors' (design note on the model).
