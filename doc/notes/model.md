@@ -78,6 +78,18 @@ as measure/boundary.py reads them) of the model and of a transistor run of the c
 three boundary inputs (x = 980.5, 992.5 and 1004.5, without its mid-scale conversion), at the
 inputs that the transistor run sampled.
 
+## One LSB late again at ss_hot
+
+In the CI run of commit 4eeca09 the model agreed with the transistors within 0.070 LSB at tt and
+0.046 LSB at ff_hot, but within 1.0009 LSB at ss_hot against the 1 LSB row. There its three
+boundary conversions resolve 0.98 to 1.00 LSB above the transistors', and its fine trips need
+1.46 mV past the comparator's auto-zeroed value where the transistors' need 0.08 mV, the same
+signature as at tt before the fine delay table. The fine table is taken after 200 ns one LSB above
+the trip, while in a conversion the comparator comes down the fine ramp one LSB every 20 ns, so at
+ss_hot its table is still slower than the comparator in the ramp. Not mended yet; the row is open
+(signoff/pending). The next attempt is a fine table taken on a short ramp of one-LSB steps ahead
+of each overdrive, as the fine phase drives it.
+
 ## Figures so far
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | Agreement (LSB) |
@@ -87,7 +99,9 @@ inputs that the transistor run sampled.
 
 Both rows are `signoff sim` of the model bench on the tree of commit daa4ac4 (tt after the fine
 delay table was added; ff_hot in a run of three corners whose ss_cold and ss_hot runs stopped in
-the fine delay deck, mended in commit b2529a2). On the parameter files of b2529a2's
+the fine delay deck, mended in commit b2529a2). The CI run of commit 4eeca09 gave the same figures
+at tt and ff_hot, and at ss_hot DNL 0.154 LSB, INL 0.816 LSB, no missing code, SNDR 58.16 dB and
+agreement 1.0009 LSB. On the parameter files of b2529a2's
 characterisation at ss_cold and ss_hot (model/characterise.py alone, without the transistor run)
 the model's transition levels gave DNL −0.068 and 0.154 LSB and INL −0.280 and −0.816 LSB, with
 no missing code. The CI run of each commit repeats the bench at every corner.
