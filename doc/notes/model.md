@@ -84,9 +84,10 @@ In the CI run of commit 4eeca09 the model agreed with the transistors within 0.0
 0.046 LSB at ff_hot, but within 1.0009 LSB at ss_hot against the 1 LSB row. There its three
 boundary conversions resolve 0.98 to 1.00 LSB above the transistors', and its fine trips need
 1.46 mV past the comparator's auto-zeroed value where the transistors' need 0.08 mV, the same
-signature as at tt before the fine delay table. The fine table is taken after 200 ns one LSB above
-the trip, while in a conversion the comparator comes down the fine ramp one LSB every 20 ns, so at
-ss_hot its table is still slower than the comparator in the ramp. Not mended yet; the row is open
+signature as at tt before the fine delay table. A likely cause, not yet tested: the fine table is
+taken after 200 ns one LSB above the trip, while in a conversion the comparator comes down the fine
+ramp one LSB every 20 ns, so at ss_hot the table may still be slower than the comparator in the
+ramp. Not mended yet; the row is open
 (signoff/pending). The next attempt is a fine table taken on a short ramp of one-LSB steps ahead
 of each overdrive, as the fine phase drives it.
 
