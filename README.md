@@ -31,8 +31,9 @@ the logic at 1.08 to 1.32 V. The input spans 1.0 to 2.0 V.
 
 ## Results
 
-The rows of `signoff run signoff/adc.toml` in the CI run of commit 674d410 on a clean clone
-(2026-12-24, 2306 s of wall time, verdict SIGNOFF OPEN). Sampler, comparator and ramp-hold
+The rows of `signoff run signoff/adc.toml` in the CI run of commit 4eeca09 on a clean clone
+(2026-12-24, 4618 s for its spec check; the logic and flow benches run no corner). Its spec check failed on model_agreement at ss_hot,
+which was not yet on the open items (added in the commit after it); every other miss was. Sampler, comparator and ramp-hold
 network run as the drawn column slice, extracted with its capacitances; the ramp generator, bias,
 level shifters and tap delays run as schematics (signoff's table labels every row "on the
 schematic" for that reason). The comparator noise is an estimate from .noise on the comparator's
@@ -42,11 +43,11 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.116 | | | | open |
-| boundary_error, LSB (extracted) | ≤ 1 | 1.116 | 1.087 | 0.858 | 0.806 | open |
+| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.113 | | | | open |
+| boundary_error, LSB (extracted) | ≤ 1 | 1.113 | 1.074 | 0.877 | 0.804 | open |
 | power, mW (extracted) | ≤ 5 | 4.36 | | | | met |
 | decision_error, LSB, 3 sigma (extracted) | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | met |
-| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.84 | 1.87 | 1.07 | open |
+| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | open |
 | sampler_sfdr, dB (extracted) | ≥ 68 (stretch 74) | 79.6 | 79.5 | 76.4 | 82.2 | met |
 | comparator_noise, uV (comparator schematic) | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | met |
 | ramp_settling, ns (extracted) | ≤ 20 | 14.6 | 18.5 | 21.8 | 18.2 | open |
@@ -56,20 +57,15 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 | vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.073 | 0.205 | 0.741 | 0.158 | open |
 | vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
 
-The conversion and hold benches have since taken the routed sequencer's delays of FBSW and the
-tap bits, so their rows above predate that change. The model, logic and flow rows were added after that run. The model's figures at tt, ss_hot and
-ff_hot are from the model bench in the CI run of commit 4eeca09 on a clean clone (the same as
-`signoff sim` on commit daa4ac4's tree gave at tt and ff_hot); that run had not finished ss_cold
-when this table was written. The logic and flow figures are from their benches on commit
-26d2905's tree. The model's blocks are the extracted slice and the schematics above.
+The model, logic and flow rows of the same run:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | | 0.154 | 0.217 | met where run |
-| model_missing_codes (model) | 0 | 0 | | 0 | 0 | met where run |
-| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | | 0.816 | 0.261 | met where run |
-| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | | 58.16 | 59.76 | met where run |
-| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | | 1.0009 | 0.046 | open |
+| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | 0.068 | 0.154 | 0.217 | met |
+| model_missing_codes (model) | 0 | 0 | 0 | 0 | 0 | met |
+| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | 0.280 | 0.816 | 0.261 | met |
+| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | 59.87 | 58.16 | 59.76 | met |
+| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | 0.072 | 1.0009 | 0.046 | open |
 | logic_bench, failures (Icarus) | 0 | 0 | | | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | | | met |
 | flow_setup, ns (routed, slow and fast Liberty, 5 % derate) | ≥ 0 | 0.079 | | | | met |

@@ -91,32 +91,28 @@ the edge at its slow corner, opens before the bus moves.
 
 ## Results
 
-Figures of the transistor benches are from the CI run of commit 674d410 (`signoff run
-signoff/adc.toml` on a clean clone), with the column slice drawn and extracted and the ramp
-generator, level shifters and tap delays as schematics; the conversion and hold benches have
-since taken the routed sequencer's output delays, and their figures here predate that. The model
-figures at tt, ss_hot and ff_hot are from the model bench in the CI run of commit 4eeca09 on a
-clean clone (not finished at ss_cold when this was written), the logic and flow figures from their
-benches on commit 26d2905's tree. Mismatch rows give 3 sigma of
-16 samples about the mean. The noise is an estimate from .noise, as ngspice has no periodic noise
+Every figure is from the CI run of commit 4eeca09 (`signoff run signoff/adc.toml` on a clean
+clone), with the column slice drawn and extracted and the ramp generator, level shifters and tap
+delays as schematics, and the sequencer's routed output delays. Mismatch rows give 3 sigma of 16
+samples about the mean. The noise is an estimate from .noise, as ngspice has no periodic noise
 analysis.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Boundary conversions against ideal after the mid-scale offset, LSB | ±1 | 1.116 | 1.087 | 0.858 | 0.806 | extracted slice |
+| Boundary conversions against ideal after the mid-scale offset, LSB | ±1 | 1.113 | 1.074 | 0.877 | 0.804 | extracted slice |
 | Coarse decision error, LSB, with mismatch | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | extracted slice |
-| Level held on CH, spread over five levels, LSB, with mismatch | ≤ 0.5 | 0.67 | 0.84 | 1.87 | 1.07 | extracted slice |
+| Level held on CH, spread over five levels, LSB, with mismatch | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | extracted slice |
 | Sampler SFDR, 195 kHz full-span sine, dB | ≥ 68 (74 stretch) | 79.6 | 79.5 | 76.4 | 82.2 | extracted slice |
 | Comparator input noise after auto-zero, uV rms | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | comparator schematic, .noise estimate |
 | Ramp settling of a coarse step to 0.5 LSB, ns | ≤ 20 | 14.6 | 18.5 | 21.8 | 18.2 | extracted slice |
 | Ramp buffer phase margin, deg (coarse tree) | ≥ 60 | 68.8 | 75.6 | 71.2 | 60.8 | schematic |
 | VREF buffer phase margin, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | schematic |
 | Power, ramp generator and one column, mW | ≤ 5 | 4.36 | | | | extracted slice |
-| DNL, LSB | ±0.5 | 0.126 | | 0.154 | 0.217 | model |
-| Missing codes | 0 | 0 | | 0 | 0 | model |
-| INL against the end-point line, LSB | ±1 | 0.294 | | 0.816 | 0.261 | model |
-| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.84 | | 58.16 | 59.76 | model |
-| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | | 1.0009 | 0.046 | model and extracted slice |
+| DNL, LSB | ±0.5 | 0.126 | 0.068 | 0.154 | 0.217 | model |
+| Missing codes | 0 | 0 | 0 | 0 | 0 | model |
+| INL against the end-point line, LSB | ±1 | 0.294 | 0.280 | 0.816 | 0.261 | model |
+| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.84 | 59.87 | 58.16 | 59.76 | model |
+| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | 0.072 | 1.0009 | 0.046 | model and extracted slice |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, ns; routing violations | ≥ 0; 0 | 0.079, 0.069; 0 | | | | routed sequencer, slow and fast Liberty, 5 % derate |
 | Column slice area, um² | reported | 29,643 | | | | layout |
@@ -160,10 +156,10 @@ The drawn column slice (sampler, comparator and ramp-hold network), 168.5 um × 
 The figures below miss their limits in the runs named above. The design notes on the open rows
 record three attempts at each, and signoff/pending lists them.
 
-- Boundary conversions: 1.116 LSB at tt and 1.087 LSB at ss_cold against ±1 LSB. About 1.0 LSB of
+- Boundary conversions: 1.113 LSB at tt and 1.074 LSB at ss_cold against ±1 LSB. About 1.0 LSB of
   it is the string's 228 uA in the 5 ohm that the benches give each reference pin, a gain error
   common to coarse and fine levels.
-- Level held on CH: 0.67 to 1.87 LSB against 0.5 LSB. At ss_hot VCOMP still trails the bus when
+- Level held on CH: 0.67 to 1.80 LSB against 0.5 LSB. At ss_hot VCOMP still trails the bus when
   FBSW opens.
 - Ramp settling: 21.8 ns at ss_hot against 20 ns.
 - VCOMP level spread (a line of the hold budget): 0.205 LSB at ss_cold and 0.741 LSB at ss_hot
