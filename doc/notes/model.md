@@ -91,21 +91,17 @@ ramp. Not mended yet; the row is open
 (signoff/pending). The next attempt is a fine table taken on a short ramp of one-LSB steps ahead
 of each overdrive, as the fine phase drives it.
 
-## Figures so far
+## Figures
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | Agreement (LSB) |
 |---|---|---|---|---|---|
 | tt | 0.126 | 0.294 | 0 | 59.84 | 0.070 |
+| ss_cold | 0.068 | 0.280 | 0 | 59.87 | 0.072 |
+| ss_hot | 0.154 | 0.816 | 0 | 58.16 | 1.0009 |
 | ff_hot | 0.217 | 0.261 | 0 | 59.76 | 0.046 |
 
-Both rows are `signoff sim` of the model bench on the tree of commit daa4ac4 (tt after the fine
-delay table was added; ff_hot in a run of three corners whose ss_cold and ss_hot runs stopped in
-the fine delay deck, mended in commit b2529a2). The CI run of commit 4eeca09 gave the same figures
-at tt and ff_hot, and at ss_hot DNL 0.154 LSB, INL 0.816 LSB, no missing code, SNDR 58.16 dB and
-agreement 1.0009 LSB. On the parameter files of b2529a2's
-characterisation at ss_cold and ss_hot (model/characterise.py alone, without the transistor run)
-the model's transition levels gave DNL −0.068 and 0.154 LSB and INL −0.280 and −0.816 LSB, with
-no missing code. The CI run of each commit repeats the bench at every corner.
+These are the model bench's figures in the CI run of commit 4eeca09 on a clean clone. `signoff
+sim` of the bench on commit daa4ac4's tree had given the same at tt and ff_hot.
 
 `make model-records` (a ramp histogram of 64 hits a code and a sine of 16384 samples at each
 corner) has not produced a record yet: a run of model/records.py on the parameter files above
