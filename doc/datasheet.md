@@ -115,7 +115,7 @@ analysis.
 | Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | 0.072 | 1.0009 | 0.046 | model and extracted slice |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, ns; routing violations | ≥ 0; 0 | 0.079, 0.069; 0 | | | | routed sequencer, slow and fast Liberty, 5 % derate |
-| Column slice area, um² | reported | 29,643 | | | | layout |
+| Column slice area, um² | reported | 29,643 | | | | drawn slice (slice configuration, CI run of commit 674d410) |
 
 ## Curves
 
