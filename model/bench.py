@@ -104,11 +104,10 @@ def run_model(image, folder, parameters, mode, *plusargs):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set; the bench runs under signoff")
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # transistors, alongside the block simulations
     transistor_folder = folder / "transistor"

@@ -4,7 +4,6 @@ code histogram with the noise on, and a long sine."""
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -14,17 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.linearity import histogram_dnl, read_histogram, sndr_db, worst  # noqa: E402
 from measure.readings import MeasureError, read_rows  # noqa: E402
-
-SOURCES = ["model/model_tb.sv", "model/adc_model.sv", "rtl/sequencer.sv"]
-SEED = 1
-
-
-def run(arguments, log):
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise MeasureError(f"{' '.join(map(str, arguments))} failed, see {log}")
-
+from model.bench import SEED, SOURCES, BenchError, command  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -41,20 +30,21 @@ def main(argv=None):
         if not path.is_file():
             parser.error(f"{path}: no such file")
 
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     image = args.out / "model.vvp"
-    run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES],
-        args.out / "compile.log")
+    command(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES],
+            args.out / "compile.log", args.out)
 
     print(f"{'parameters':<60} {'hist. DNL':>9} {'SNDR':>7}")
     for index, path in enumerate(args.parameters):
         folder = args.out / f"record_{index}"
         folder.mkdir(exist_ok=True)
-        common = ["vvp", "-n", str(image), f"+parameters={path}", f"+seed={SEED}"]
-        run(common + ["+mode=histogram", f"+hits={args.hits}", f"+out={folder / 'histogram.txt'}"],
-            folder / "histogram.log")
-        run(common + ["+mode=sine", f"+samples={args.samples}", f"+cycles={args.cycles}", "+amplitude=500",
-                      f"+out={folder / 'sine.txt'}"], folder / "sine.log")
+        common = ["vvp", "-n", str(image), f"+parameters={path.resolve()}", f"+seed={SEED}"]
+        command(common + ["+mode=histogram", f"+hits={args.hits}", f"+out={folder / 'histogram.txt'}"],
+                folder / "histogram.log", folder)
+        command(common + ["+mode=sine", f"+samples={args.samples}", f"+cycles={args.cycles}", "+amplitude=500",
+                          f"+out={folder / 'sine.txt'}"], folder / "sine.log", folder)
         dnl = histogram_dnl(read_histogram(str(folder / "histogram.txt")))
         codes = np.array([row[0] for row in read_rows(str(folder / "sine.txt"), 1, least_rows=args.samples)])
         print(f"{str(path):<60} {worst(dnl):+9.3f} {sndr_db(codes, args.cycles):7.2f}")
@@ -67,6 +57,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
