@@ -78,6 +78,13 @@ as measure/boundary.py reads them) of the model and of a transistor run of the c
 three boundary inputs (x = 980.5, 992.5 and 1004.5, without its mid-scale conversion), at the
 inputs that the transistor run sampled.
 
+## The d_cosim image under a path with capitals
+
+The first clean-clone CI of the model bench (commit b2529a2, cloned under /tmp/ci.G22J) lost its
+transistor run at every corner: ngspice lowercases the path in a d_cosim model line, so the
+sequencer's image was not found and VALID never rose. The bench now copies the image into the
+transistor run's folder and names it there, as signoff does for its own decks (commit 4eeca09).
+
 ## One LSB late again at ss_hot
 
 In the CI run of commit 4eeca09 the model agreed with the transistors within 0.070 LSB at tt and
