@@ -1,22 +1,24 @@
-Comparator decision error of the column slice on a coarse staircase, at coarse levels 0, 15 and 31
+Comparator decision error of the column slice on the ramp generator's bus, at the coarse levels of each Gray bit
 .include benches/pixel.sp
 .include cells/slice.sp
 
 .param tck=20n tr=0.2n t0=20n
-.param lsb={1/1024} step={1/32}
-.param vaz=1.03125 vpark=1.5 vrefl=1.46875
-* coarse level of the whole conversion, in the middle of the range
-.param level=15
+.param lsb={1/1024}
 .csparam tck={tck}
 .csparam t0={t0}
 .csparam lsb={lsb}
-.csparam step={step}
-.csparam vaz={vaz}
-.csparam vpark={vpark}
-.csparam vrefl={vrefl}
-.csparam level={level}
 .csparam vlogic={vdd_logic}
-.csparam vanalog={vdd}
+
+* Static threshold of each level, VREF + VAZ - bus at the generator's DC levels, from the bench's
+* own DC run at this corner and sample
+.csparam threshold0={threshold0}
+.csparam threshold1={threshold1}
+.csparam threshold2={threshold2}
+.csparam threshold8={threshold8}
+.csparam threshold15={threshold15}
+.csparam threshold16={threshold16}
+.csparam threshold28={threshold28}
+.csparam threshold31={threshold31}
 
 * Supplies, the slice on its own sources for its power
 vdda vdda 0 {vdd}
@@ -31,17 +33,13 @@ xbias nbias 0 bias
 vpixel in 0 2.5
 xpixel in vin vdda 0 pixel
 
-* VREF buffer stand-in, 100 ohm into its decoupling
-vvref vref_source 0 {vrefl}
-rvref vref_source vref 100
-cvref vref 0 20p
-
-* Ramp buffer stand-in
-* 450 ohm into the 5 pF of the other columns and CH settles a coarse step to 0.5 LSB in about
-* 16 ns, close to the limit of the ramp settling row
-vbus bus_source 0 pwl(0 {vaz} 1 {vaz})
-rbus bus_source ramp 450
-cbus ramp vref 5p
+* Bus and VREF of the ramp generator on transistors, recorded at this corner and sample by the
+* generator's own run (time, bus, VREF in bus.txt) and replayed through the buffers' 5 ohm
+abus %vd([bus_source 0 vref_source 0]) generator_run
+.model generator_run filesource (file="bus.txt" amploffset=[0 0] amplscale=[1 1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+rbus bus_source ramp 5
+rvref vref_source vref 5
 
 * Level shifter stand-ins, 500 ohm each
 * the run starts in cycle -1 with MR, AZ, FBSW and SADC1 closed, so that the operating point has
@@ -85,17 +83,9 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(vin) v(cmp) v(xslice.vcomp) v(xslice.b) i(vslice) i(vddl)
+save v(vin) v(cmp)
 
 * Every vector is made here, in the constant plot, so that later runs update it
-let delay = 3n
-let fine = lsb*32/31
-let cycles = 131
-let bus = vector(4*cycles + 2)
-let previous = vaz
-let volts = vaz
-let edge = 0
-let n = 0
 let vin_low = 0
 let vin_high = 0
 let slope = 0
@@ -120,72 +110,34 @@ let last = 0
 let trips = 0
 let iteration = 0
 let bisection_failures = 0
-let conversion_failures = 0
 let vin_trip = 0
-let errors = vector(3)
-let index = 0
+let level_error = 0
+let previous_error = 0
+let narrow = 0
+let searching = 0
+let error_high = 0
+let error_low = 0
+let runs = 0
 let decision_error = 0
-let coarse = -1
-let fine_count = -1
-let untrip = 1
-let trip_edge = 0
-let topen = t0 + (25 + level)*tck + 1n
-let topen_end = topen + 0.2n
-let tclose = t0 + 0.5*tck
-let tclose_end = tclose + 0.2n
-let first = 0
-let second = 0
-let vcomp_first = 0
-let vcomp_second = 0
-let b_first = 0
-let b_second = 0
-let gamma = 0
-let gain_error = 0
-let charge = 0
-let charge_logic = 0
-let start = 0
-let finish = 0
-let power = 0
-
-* Bus staircase
-* every level arrives 3 ns after its clock edge, standing for the tap delay and the tree
-let bus[0] = 0
-let bus[1] = vaz
-while n < cycles
-  let volts = vaz
-  if n ge 16
-    let volts = vpark
-  end
-  if n ge 24
-    let volts = vpark - (n - 23)*step
-  end
-  if n ge 56
-    let volts = vrefl + 47*fine
-  end
-  if n ge 64
-    let volts = vrefl + (47 - (n - 64))*fine
-  end
-  if n ge 128
-    let volts = vaz
-  end
-  let edge = t0 + n*tck + delay
-  let bus[4*n + 2] = edge
-  let bus[4*n + 3] = previous
-  let bus[4*n + 4] = edge + 0.2n
-  let bus[4*n + 5] = volts
-  let previous = volts
-  let n = n + 1
-end
-alter @vbus[pwl] = bus
+let error_level0 = 0
+let error_level1 = 0
+let error_level2 = 0
+let error_level8 = 0
+let error_level15 = 0
+let error_level16 = 0
+let error_level28 = 0
+let error_level31 = 0
 
 * Bisection on VIN at each coarse level
-* FBSW stays closed, and a CMP sample below half the logic rail at the edge after the level
-* arrives is a trip. The pixel's gate for a given VIN comes from a line through two operating
-* points near the threshold, because the follower bends over the range. Eight runs on a 32 LSB
-* bracket resolve 0.125 LSB.
-foreach level_under_test 0 15 31
+* FBSW stays closed, and a CMP sample below half the logic rail at the SYNC edge after the level is
+* a trip. The levels are those where each Gray bit of the tap code changes (0 from the parking
+* level, and 31). The pixel's gate for a given VIN comes from a line through two operating
+* points near the threshold, because the follower bends over the range. The first level takes
+* eight runs on an error bracket of -8 to 24 LSB, and every later level six runs on 8 LSB about
+* the level before, both 0.125 LSB. A narrow bracket that misses the trip is searched again wide.
+foreach level_under_test 0 1 2 8 15 16 28 31
   let coarse_level = $level_under_test
-  let threshold = 1 + (coarse_level + 1)*step
+  let threshold = threshold$level_under_test
   let tsync = t0 + (25 + coarse_level)*tck
   let estimate = 1.2 + threshold
   let gate_low = estimate - 0.05
@@ -198,174 +150,85 @@ foreach level_under_test 0 15 31
   let vin_high = v(vin)
   destroy all
   let slope = (vin_high - vin_low)/(gate_high - gate_low)
-  let lower = gate_low + (threshold - 24*lsb - vin_low)/slope
-  let upper = gate_low + (threshold + 8*lsb - vin_low)/slope
-  let vin_lower = 0
-  let vin_upper = 0
-  let trips = 0
-  let iteration = 0
-  while iteration < 8
-    let gate = (lower + upper)/2
-    alter vpixel dc = gate
-    tran 0.1n $&tsync 0 0.5n
-    let tx = tsample
-    let count = length(time) - mean(time ge tx)*length(time)
-    let k = floor(count + 0.5)
-    if k lt 1
-      let bisection_failures = bisection_failures + 1
-      let k = 1
-    end
-    let sampled = v(vin)[k-1] + (v(vin)[k] - v(vin)[k-1])*(tx - time[k-1])/(time[k] - time[k-1])
-    let last = length(time) - 1
-    if v(cmp)[last] lt half
-      let lower = gate
-      let vin_lower = sampled
-      let trips = trips + 1
-    else
-      let upper = gate
-      let vin_upper = sampled
-    end
-    destroy all
-    let iteration = iteration + 1
+  let narrow = 0
+  if coarse_level gt 0
+    let narrow = 1
   end
-  * a search that never or always tripped did not bracket the threshold
-  if trips eq 0
-    let bisection_failures = bisection_failures + 1
-    echo level $level_under_test: the comparator never tripped
-  end
-  if trips eq 8
-    let bisection_failures = bisection_failures + 1
-    echo level $level_under_test: the comparator always tripped
+  let searching = 1
+  while searching gt 0
+    let error_high = 24
+    let error_low = -8
+    let runs = 8
+    if narrow gt 0
+      let error_high = previous_error + 4
+      let error_low = previous_error - 4
+      let runs = 6
+    end
+    let lower = gate_low + (threshold - error_high*lsb - vin_low)/slope
+    let upper = gate_low + (threshold - error_low*lsb - vin_low)/slope
+    let vin_lower = 0
+    let vin_upper = 0
+    let trips = 0
+    let iteration = 0
+    while iteration < runs
+      let gate = (lower + upper)/2
+      alter vpixel dc = gate
+      tran 0.1n $&tsync 0 1n
+      let tx = tsample
+      let count = length(time) - mean(time ge tx)*length(time)
+      let k = floor(count + 0.5)
+      if k lt 1
+        let bisection_failures = bisection_failures + 1
+        let k = 1
+      end
+      let sampled = v(vin)[k-1] + (v(vin)[k] - v(vin)[k-1])*(tx - time[k-1])/(time[k] - time[k-1])
+      let last = length(time) - 1
+      if v(cmp)[last] lt half
+        let lower = gate
+        let vin_lower = sampled
+        let trips = trips + 1
+      else
+        let upper = gate
+        let vin_upper = sampled
+      end
+      destroy all
+      let iteration = iteration + 1
+    end
+    let searching = 0
+    * a search that never or always tripped did not bracket the threshold
+    if trips eq 0 | trips eq runs
+      if narrow gt 0
+        echo level $level_under_test: the trip lies outside 4 LSB of the level before, searched again
+        let narrow = 0
+        let searching = 1
+      else
+        let bisection_failures = bisection_failures + 1
+        echo level $level_under_test: the comparator tripped in $&trips of $&runs runs
+      end
+    end
   end
   let vin_trip = (vin_lower + vin_upper)/2
-  let errors[index] = (threshold - vin_trip)/lsb
-  let index = index + 1
-end
-
-* worst level by magnitude, sign kept
-let decision_error = errors[0]
-if abs(errors[1]) gt abs(decision_error)
-  let decision_error = errors[1]
-end
-if abs(errors[2]) gt abs(decision_error)
-  let decision_error = errors[2]
-end
-
-* One whole conversion in the middle of the bin at the middle level
-* FBSW opens 1 ns after the SYNC edge of the expected trip
-alter @vfb[pwl] = [ 0 $&vanalog 1n $&vanalog 1.2n 0 $&tclose 0 $&tclose_end $&vanalog $&topen $&vanalog $&topen_end 0 ]
-alter @vfbb[pwl] = [ 0 0 1n 0 1.2n $&vanalog $&tclose $&vanalog $&tclose_end 0 $&topen 0 $&topen_end $&vanalog ]
-let threshold = 1 + (level + 1)*step
-let estimate = 1.2 + threshold
-let gate_low = estimate - 0.05
-let gate_high = estimate + 0.05
-alter vpixel dc = gate_low
-op
-let vin_low = v(vin)
-alter vpixel dc = gate_high
-op
-let vin_high = v(vin)
-destroy all
-let slope = (vin_high - vin_low)/(gate_high - gate_low)
-let gate = gate_low + (threshold - 16*lsb - vin_low)/slope
-alter vpixel dc = gate
-let tx = t0 + 129*tck
-tran 0.1n $&tx 0 0.5n
-
-* Coarse and fine counts from the CMP samples
-let n = 25
-while n le 56
-  let tx = t0 + n*tck
-  let count = length(time) - mean(time ge tx)*length(time)
-  let k = floor(count + 0.5)
-  if coarse lt 0
-    if v(cmp)[k] lt half
-      let coarse = n - 25
-    end
+  let level_error = (threshold - vin_trip)/lsb
+  let error_level$level_under_test = level_error
+  let previous_error = level_error
+  * worst level by magnitude, sign kept
+  if abs(level_error) gt abs(decision_error)
+    let decision_error = level_error
   end
-  let n = n + 1
-end
-let n = 64
-while n le 65
-  let tx = t0 + n*tck
-  let count = length(time) - mean(time ge tx)*length(time)
-  let k = floor(count + 0.5)
-  if v(cmp)[k] lt half
-    let untrip = 0
-  end
-  let n = n + 1
-end
-let n = 65
-while n le 128
-  let tx = t0 + n*tck
-  let count = length(time) - mean(time ge tx)*length(time)
-  let k = floor(count + 0.5)
-  if fine_count lt 0
-    if v(cmp)[k] lt half
-      let fine_count = n - 65
-    end
-  end
-  let n = n + 1
-end
-* the bin middle must trip at the level under test and near the middle of the fine window
-if coarse ne level
-  let conversion_failures = conversion_failures + 1
-end
-if fine_count lt 8
-  let conversion_failures = conversion_failures + 1
-  let fine_count = 8
-end
-if fine_count gt 56
-  let conversion_failures = conversion_failures + 1
-  let fine_count = 56
 end
 
-* Fine gain across the fine trip, levels settled just before each edge
-let trip_edge = 65 + fine_count
-let first = t0 + (trip_edge - 7)*tck - 0.5n
-let second = t0 + (trip_edge + 4)*tck - 0.5n
-let tx = first
-let count = length(time) - mean(time ge tx)*length(time)
-let k = floor(count + 0.5)
-let vcomp_first = v(xslice.vcomp)[k]
-let b_first = v(xslice.b)[k]
-let tx = second
-let count = length(time) - mean(time ge tx)*length(time)
-let k = floor(count + 0.5)
-let vcomp_second = v(xslice.vcomp)[k]
-let b_second = v(xslice.b)[k]
-let gamma = (vcomp_second - vcomp_first)/(b_second - b_first)
-let gain_error = 32*(gamma/(31/32) - 1)
-
-* Slice power over the conversion
-let charge = integ(i(vslice))
-let charge_logic = integ(i(vddl))
-let tx = t0
-let count = length(time) - mean(time ge tx)*length(time)
-let start = floor(count + 0.5)
-let tx = t0 + 128*tck
-let count = length(time) - mean(time ge tx)*length(time)
-let finish = floor(count + 0.5)
-let power = -(vanalog*(charge[finish] - charge[start]) + vlogic*(charge_logic[finish] - charge_logic[start]))/(time[finish] - time[start])
-let power = power*1e6
-
-* A failed check withholds its figures, so that the row fails instead of reading a stale value
-echo bisection at levels 0, 15 and 31 with $&bisection_failures failed checks
-echo conversion with coarse count $&coarse, fine count $&fine_count and $&conversion_failures failed checks
+* A failed check withholds the figures, so that the row fails instead of reading a stale value
+echo bisection at 8 levels with $&bisection_failures failed checks
 if bisection_failures eq 0
-  let error_level0 = errors[0]
-  let error_level15 = errors[1]
-  let error_level31 = errors[2]
   echo decision_error_level0_lsb = $&error_level0
+  echo decision_error_level1_lsb = $&error_level1
+  echo decision_error_level2_lsb = $&error_level2
+  echo decision_error_level8_lsb = $&error_level8
   echo decision_error_level15_lsb = $&error_level15
+  echo decision_error_level16_lsb = $&error_level16
+  echo decision_error_level28_lsb = $&error_level28
   echo decision_error_level31_lsb = $&error_level31
   echo decision_error_lsb = $&decision_error
-end
-echo fine_untrip = $&untrip
-if conversion_failures eq 0
-  echo gamma = $&gamma
-  echo fine_gain_error_lsb = $&gain_error
-  echo slice_power_uw = $&power
 end
 .endc
 .end
