@@ -38,15 +38,23 @@ def thresholds(values):
 
 
 def check_record(path):
-    """The generator run's file for the testbench's file source: time, bus and VREF."""
+    """The generator run's file for the testbench's file source: time, bus and VREF.
+
+    ngspice steps in fractions of a femtosecond after a breakpoint, and rows whose time repeats
+    at the printed precision are dropped, so that the file source sees rising times.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise CharacteriseError(f"{path}: {error}") from None
     if data.shape[1] != 3 or data.shape[0] < 1000:
         raise CharacteriseError(f"{path}: expected three columns of at least 1000 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise CharacteriseError(f"{path}: times not increasing or values not finite")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise CharacteriseError(f"{path}: times going back or values not finite")
+    repeated = np.concatenate(([False], np.diff(data[:, 0]) == 0))
+    if np.any(repeated):
+        data = data[~repeated]
+        np.savetxt(path, data, fmt="%.12e")
     if data[0, 0] > RECORD_START or data[-1, 0] < RECORD_END:
         raise CharacteriseError(f"{path}: covers {data[0, 0]:.3g} to {data[-1, 0]:.3g} s, "
                                 f"not the coarse ramp up to {RECORD_END:.3g} s")

@@ -184,7 +184,7 @@ end
 
 * time, bus and VREF for the testbench's file source
 set wr_singlescale
-set numdgt=9
+set numdgt=12
 wrdata bus.txt v(ramp) v(vref)
 let points = length(time)
 echo "bus_points = $&points"

@@ -43,7 +43,7 @@ rvin vin_source vin 1k
 
 * Tap code from the sequencer on VDDL, edge N of the 50 MHz clock at 10 ns + N x 20 ns.
 * Auto-zero level, parking at edge 16, coarse levels 0 to 31 from edge 24, the slew to fine level 0
-* at edge 56, parking at edge 60, then single steps with three cycles to settle each: parking to 0,
+* at edge 56, parking at edge 61, then single steps with two or three cycles to settle each: parking to 0,
 * 0 to 1, 1 to 2, 2 to 3, 3 to 4, 7 to 8, 15 to 16, 30 to 31.
 vtap0 tap0_logic 0 pwl(0n {vdd_logic} 330n {vdd_logic} 330.2n 0 510n 0 510.2n {vdd_logic} 550n {vdd_logic}
 + 550.2n 0 590n 0 590.2n {vdd_logic} 630n {vdd_logic} 630.2n 0 670n 0 670.2n {vdd_logic} 710n {vdd_logic}
@@ -59,9 +59,9 @@ vtap2 tap2_logic 0 pwl(0n 0 570n 0 570.2n {vdd_logic} 730n {vdd_logic} 730.2n 0 
 vtap3 tap3_logic 0 pwl(0n {vdd_logic} 330n {vdd_logic} 330.2n 0 650n 0 650.2n {vdd_logic} 970n {vdd_logic}
 + 970.2n 0 1630n 0 1630.2n {vdd_logic} 1810n {vdd_logic} 1810.2n 0)
 vtap4 tap4_logic 0 pwl(0n 0 810n 0 810.2n {vdd_logic} 1130n {vdd_logic} 1130.2n 0 1750n 0 1750.2n {vdd_logic})
-vtap5 tap5_logic 0 pwl(0n 0 330n 0 330.2n {vdd_logic} 490n {vdd_logic} 490.2n 0 1210n 0 1210.2n {vdd_logic}
+vtap5 tap5_logic 0 pwl(0n 0 330n 0 330.2n {vdd_logic} 490n {vdd_logic} 490.2n 0 1230n 0 1230.2n {vdd_logic}
 + 1270n {vdd_logic} 1270.2n 0)
-vtap6 tap6_logic 0 pwl(0n 0 1130n 0 1130.2n {vdd_logic} 1210n {vdd_logic} 1210.2n 0)
+vtap6 tap6_logic 0 pwl(0n 0 1130n 0 1130.2n {vdd_logic} 1230n {vdd_logic} 1230.2n 0)
 
 * tap delay of each select bit, which also shifts it to VDDA, and the select lines' wire estimates
 rtap0 tap0_logic tap0_in 200
@@ -97,7 +97,9 @@ cw_tap6_b tap6_b 0 60f
 * 56, as in a column that never trips (through the SYNC register and its level shifter), so that
 * VCOMP follows every coarse level and FBSW is open over the slew.
 * It closes again 2 ns after edge 60, once VREF has been read where SADC1 would open, for the
-* single steps. SADC1 stays closed, since VREF up to that instant does not depend on it.
+* single steps. SADC1 stays closed, since VREF up to that instant does not depend on it. The bus
+* moves to the parking level at edge 61, because the tap code of a conversion holds fine level 0
+* over edge 60 and the tap path starts the bus within 1.5 ns at ff_hot.
 vfbsw fbsw_drive 0 pwl(0n 0 20n 0 20.2n {vdd} 1131.5n {vdd} 1131.7n 0 1212n 0 1212.2n {vdd})
 vfbsw_b fbsw_b_drive 0 pwl(0n {vdd} 20n {vdd} 20.2n 0 1131.5n 0 1131.7n {vdd} 1212n {vdd} 1212.2n 0)
 vms ms_drive 0 pwl(0n {vdd} 330n {vdd} 330.2n 0)

@@ -23,6 +23,11 @@ TREE_BITS = 6
 # margin at ff_hot, where it has 0.8 to spare (design note on the fine trip at the carries)
 DUMMY_BITS = (4, 5)
 FINE_DUMMY_BITS = (3,)
+# The coarse tree's switches of Gray bits 0 to 3 whose subtree holds only levels 0 to 15 are wider,
+# because with their source at 1.0 to 1.47 V they have the least gate drive of the tree and set
+# when a step near the top of the string reaches the buffer. The pair of bit 4 keeps one width, so
+# that the carry from level 15 to 16 sees a matched pair (design note on the comparator).
+TOP_HALF_SCALE = 3.0
 PARKING_ADDRESS = 0b100000
 VREF_FINE_NODE = 31
 PARKING_FINE_NODE = 62
@@ -147,7 +152,7 @@ def fine_leaves():
     return {gray(level): string_node("fine", 78 - level) for level in range(64)}
 
 
-def tree(prefix, leaves, widths, length, dummy_bits):
+def tree(prefix, leaves, widths, length, dummy_bits, top_half_scale=1.0):
     """Binary tree decoding bit k at level k + 1, so that a Gray step moves one switch pair.
 
     A node at level k is named by the address bits above it (bits k to 5). Switches whose
@@ -172,15 +177,18 @@ def tree(prefix, leaves, widths, length, dummy_bits):
                 centres.append(0.5 * (max(child_spots) + min(child_spots)))
                 child_node = leaves[child] if level == 1 else f"{prefix}{level - 1}_{child}"
                 gate = f"tap{bit}" if value else f"tap{bit}_b"
+                width = widths[bit]
+                if bit < 4 and (child << bit) >> 4 == 0:
+                    width *= top_half_scale
                 lines.append(mos(f"x{prefix}{level}_{child}", parent_node, gate, child_node,
-                                 widths[bit], length))
+                                 width, length))
                 if bit in dummy_bits:
                     # half-width dummy on the child node, gated by the other select line: its
                     # gate edge and channel charge cancel what the switch's own gate puts on the
                     # child node before it conducts (design note on the fine trip at the carries)
                     other = f"tap{bit}_b" if value else f"tap{bit}"
                     lines.append(mos(f"xd{prefix}{level}_{child}", child_node, other, child_node,
-                                     widths[bit] / 2, length))
+                                     width / 2, length))
             wire = WIRE_FF_PER_UM * (max(centres) - min(centres) + LOCAL_WIRE_UM)
             loads.append(f"cw_{parent_node} {parent_node} vss {fmt(wire)}f")
     return lines, loads
@@ -228,11 +236,14 @@ def netlist(args):
             "* coarse tree; the leaves stay narrow because one select line drives 49 of them across both",
             "* trees. The upper levels are kept moderate too, because a toggling switch there dumps its",
             "* channel charge into a whole subtree, and the string takes several ns to drain it.",
+            f"* Switches of bits 0 to 3 that serve levels 0 to 15 alone are {fmt(TOP_HALF_SCALE)} times as wide, because",
+            "* near the top of the string they have the least gate drive.",
             f"* Each switch of Gray bits {', '.join(str(bit) for bit in DUMMY_BITS)} (and {', '.join(str(bit) for bit in FINE_DUMMY_BITS)} in the fine tree) has a half-width dummy (xd) with source and drain on",
             "* its child node, gated by the other select line. Without it the select edge kicked the",
             "* child node by about 60 mV before the switch conducted, the tree's output 10 mV past the new",
             "* level, and the fine trip at the carry came one edge late at ss_hot."]
-    lines, coarse_loads = tree("ctree", coarse_leaves(), widths, args.switch_length, DUMMY_BITS)
+    lines, coarse_loads = tree("ctree", coarse_leaves(), widths, args.switch_length, DUMMY_BITS,
+                               TOP_HALF_SCALE)
     out += lines
     out += ["", "* fine tree, sized as the coarse tree"]
     lines, fine_loads = tree("ftree", fine_leaves(), widths, args.switch_length,

@@ -10,13 +10,15 @@ xmp_inv in_b in vddl vddl sg13_hv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24
 * 12u pull-downs beat the 1u pmos with 1.08 V of gate drive at sf, 3.6 V, -20 C
 xmn_q q in_b vss vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmn_qb q_b in vss vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* 1u, about 5 kohm at tt against the 75 kohm below, so q and q_b drive the RC almost alike
+* 1u, about 5 kohm at tt against the 26 kohm below, so q and q_b drive the RC almost alike
 xmp_q q q_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_qb q_b q vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* delay RC, 50 kohm into 20 fF of cmim and the driver gates on each side
-xr_q q slow vss rppd w=0.5u l=24u b=3
-xr_qb q_b slow_b vss rppd w=0.5u l=24u b=3
+* delay RC, 26 kohm into 20 fF of cmim and the driver gates on each side. Each ns of delay costs
+* the coarse decision about 2 LSB at ss_hot, so the RC is as short as keeps the select lines
+* behind FBSW's opening (0.07 ns at the slowest of the corners run, design note on the comparator).
+xr_q q slow vss rppd w=0.5u l=12u b=3
+xr_qb q_b slow_b vss rppd w=0.5u l=12u b=3
 * The caps go to the output of the opposite driver instead of vss. Both outputs are
 * static while slow and slow_b ramp, and whichever driver trips first pushes the other
 * RC node past its trip point. Two drivers on two separate RC edges would otherwise

@@ -134,8 +134,9 @@ delays in the conversion and hold benches; make targets name their design notes.
      - Kickback is benign only with GI on the output side of the first stage's mirror.
      - minor
      - GI drives the mirror's output side.
-     - comparator bench checks the un-trip at the fine start (fine_untrip) at every corner,
-       ss_cold among them.
+     - conversion bench at every corner: a trip that stays at the fine start would give D2 = 0
+       and a boundary error of 16 LSB or more. The comparator bench checked it directly until
+       it moved onto the generator's bus.
    * - R15
      - About 600 PSP devices give 3 to 12 minutes a whole-circuit run, near the CI aim.
      - minor
@@ -220,8 +221,9 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
      - The decision error was measured at coarse level 15 alone, while the comparator's gates
        sit at the trip at a common mode that follows VIN.
      - serious
-     - The comparator bench measures levels 0, 15 and 31 in every sample and judges the worst.
-       The pair's wells moved to VDDA, because level 31 failed at ff_hot with them on the tail.
+     - The comparator bench measures levels 0, 1, 2, 8, 15, 16, 28 and 31 in every sample and
+       judges the worst. The pair's wells moved to VDDA, because level 31 failed at ff_hot with
+       them on the tail.
      - comparator bench, 16 samples at every corner (row decision_error).
    * - C5
      - A fine step glitched the bus by up to 7 mV, and CMP fell 1.4 ns after the edge before
@@ -294,3 +296,9 @@ the model added C8 and C9. Each finding was a failing or unmeasured case, and no
        requirement, within 2 ns of the falling edge, with no false path.
      - flow bench (rows flow_setup, flow_hold, flow_drc); the routed delays of FBSW and the tap
        bits are the sequencer wrapper's output delays in the conversion and hold benches.
+   * - C13
+     - On the generator's own bus a step near the string's top reaches the comparator late:
+       10.4 LSB at ss_hot without mismatch.
+     - serious
+     - Shorter tap delay, wider top-half tree switches; still open.
+     - comparator bench on the generator's bus (decision_error).

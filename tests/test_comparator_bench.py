@@ -54,6 +54,18 @@ def test_a_whole_record_passes(tmp_path):
     check_record(path)
 
 
+def test_repeated_times_are_dropped_and_rising_ones_kept(tmp_path):
+    path = tmp_path / "bus.txt"
+    write_record(path)
+    lines = path.read_text().splitlines()
+    lines[10:10] = [lines[9], lines[9]]
+    path.write_text("\n".join(lines) + "\n")
+    check_record(path)
+    data = np.loadtxt(path)
+    assert len(data) == 2000
+    assert np.all(np.diff(data[:, 0]) > 0)
+
+
 @pytest.mark.parametrize("kind", ["short", "columns", "garbled", "missing", "backwards"])
 def test_a_bad_record_fails(tmp_path, kind):
     path = tmp_path / "bus.txt"

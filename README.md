@@ -46,7 +46,7 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 | function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.113 | | | | open |
 | boundary_error, LSB (extracted) | ≤ 1 | 1.113 | 1.074 | 0.877 | 0.804 | open |
 | power, mW (extracted) | ≤ 5 | 4.36 | | | | met |
-| decision_error, LSB, 3 sigma (extracted) | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | met |
+| decision_error, LSB, without mismatch, on the generator's bus (extracted; see below) | ≤ 8 | 2.44 | 3.26 | 6.19 | 2.08 | open |
 | hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | open |
 | sampler_sfdr, dB (extracted) | ≥ 68 (stretch 74) | 79.6 | 79.5 | 76.4 | 82.2 | met |
 | comparator_noise, uV (comparator schematic) | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | met |
@@ -56,6 +56,8 @@ ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 | fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | −2.89, +2.52 | −2.78, +2.55 | −2.74, +2.77 | −3.008, +2.48 | open |
 | vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.073 | 0.205 | 0.741 | 0.158 | open |
 | vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
+
+The decision_error row is the exception: the comparator bench now runs on the ramp generator's own bus and VREF, with the 26 kΩ tap delay and the wider top-half tree switches, and its figures are `signoff sim` runs without mismatch (working tree on top of commit 99f13b8, design note on the comparator). The row is open at ss_hot. The tap delay and tree changes came after the run above, so its other ramp and conversion figures are those of the earlier generator.
 
 The model, logic and flow rows of the same run:
 

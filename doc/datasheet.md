@@ -100,7 +100,7 @@ analysis.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Boundary conversions against ideal after the mid-scale offset, LSB | ±1 | 1.113 | 1.074 | 0.877 | 0.804 | extracted slice |
-| Coarse decision error, LSB, with mismatch | ≤ 8 | 6.77 | 6.86 | 7.995 | 7.07 | extracted slice |
+| Coarse decision error on the generator's bus, LSB, without mismatch (see below) | ≤ 8 | 2.44 | 3.26 | 6.19 | 2.08 | extracted slice |
 | Level held on CH, spread over five levels, LSB, with mismatch | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | extracted slice |
 | Sampler SFDR, 195 kHz full-span sine, dB | ≥ 68 (74 stretch) | 79.6 | 79.5 | 76.4 | 82.2 | extracted slice |
 | Comparator input noise after auto-zero, uV rms | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | comparator schematic, .noise estimate |
@@ -116,6 +116,8 @@ analysis.
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, ns; routing violations | ≥ 0; 0 | 0.079, 0.069; 0 | | | | routed sequencer, slow and fast Liberty, 5 % derate |
 | Column slice area, um² | reported | 29,643 | | | | drawn slice (slice configuration, CI run of commit 674d410) |
+
+The coarse decision error is measured on the ramp generator's own bus and VREF, without mismatch (`signoff sim` runs on top of commit 99f13b8, design note on the comparator), and the row is open at ss_hot. The other rows of the table come from the earlier generator, before its tap delay and tree changes.
 
 ## Curves
 

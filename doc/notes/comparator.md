@@ -30,28 +30,26 @@ The pair and the mirror use four fingers each, so that they can be drawn in the 
 
 ## Results
 
-Decision error on the extracted slice, 3 sigma of 16 mismatch samples about the mean, worst of coarse levels 0, 15 and 31 in each sample:
+The comparator testbench runs the slice on the ramp generator's own bus and VREF (see Testbench). Without mismatch on the extracted slice, at the coarse levels where each Gray bit of the tap code changes:
 
-| Corner | decision_error (LSB) | Mean | Sigma | Sigma at level 0 | at level 15 | at level 31 | fine_untrip | fine_gain_error (LSB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6.77 | 4.22 | 0.85 | 0.60 | 0.74 | 0.92 | 1 | −0.050 to −0.043 |
-| ss_cold | 6.86 | 4.55 | 0.77 | 0.54 | 0.67 | 0.86 | 1 | 0.027 to 0.033 |
-| ss_hot | 8.00 (7.995) | 5.88 | 0.71 | 0.54 | 0.67 | 0.86 | 1 | 0.031 to 0.036 |
-| ff_hot | 7.07 | 4.21 | 0.95 | 0.68 | 0.82 | 0.97 | 1 | −0.140 to −0.126 |
+| Corner | decision_error (LSB) | Level 0 | 1 | 2 | 8 | 15 | 16 | 28 | 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.44 | 1.72 | 2.13 | 2.10 | 2.10 | 2.44 | 1.94 | 2.02 | 2.12 |
+| ss_cold | 3.26 | 2.59 | 2.96 | 2.87 | 2.82 | 3.26 | 2.59 | 2.76 | 2.82 |
+| ss_hot | 6.19 | 5.26 | 6.19 | 5.93 | 5.55 | 5.87 | 5.22 | 5.10 | 5.01 |
+| ff_hot | 2.08 | 1.42 | 1.69 | 1.68 | 1.75 | 2.08 | 1.58 | 1.71 | 1.77 |
 
-These come from `signoff sim CONFIG comparator --corner C -j 2` (16 samples), one corner a run, where CONFIG is a scratch copy of signoff/adc.toml that reads the slice from a GDS built by a copy of layout/slice.tcl with these sizes, working tree on top of commit 85f247a. The GDS is the one that `make layout` now writes. The row is met at every corner, at ss_hot with no margin to speak of, and the design's aim of 5 LSB is not reached anywhere (see below). The earlier sizes gave 8.68 LSB at ss_hot with the same command on their own layout (a run made before this change and not repeated). Without mismatch (`--samples 0 -j 1`) ss_hot gives 5.70 LSB (5.63, 5.70 and 5.53 at levels 0, 15 and 31), against 6.70 LSB for the earlier sizes.
+These come from `signoff sim signoff/adc.toml comparator --corner C --samples 0 -j 1`, one corner a run, working tree on top of commit 99f13b8. With mismatch the row is judged as 3 sigma of 16 samples about the mean. At ss_hot that is 8.34 LSB against 8 (mean 6.08, sigma 0.75, the same command with 16 samples), so the row stays open (Design failures).
 
 Noise after auto-zero, an estimate from .noise on the schematic (`signoff sim CONFIG noise --corner C`, with the deck's include pointed at this comparator), is 197.9 uV at tt, 194.0 uV at ss_cold, 223.2 uV at ss_hot and 207.5 uV at ff_hot (188.1, 186.4, 205.5 and 196.4 uV with the earlier sizes). The rise comes with the narrower mirror at a higher current (the noise was not split by device). The sampler testbench at tt on the extracted slice gives an SFDR of 79.6 dB (`signoff sim CONFIG sampler --corner tt`), against 79.9 dB for the earlier sizes on their own layout with the same command.
 
 The gate capacitance seen at GR with GI held, from an AC run of the comparator alone at its trip point (schematic), is 23.0 to 23.4 fF over the corners, against 22.3 to 22.8 fF for the earlier sizes. The 0.6 fF more on VCOMP is about 0.02 LSB of fine gain. The slice's fine_gain row, extracted, reads −0.041 LSB at tt, +0.035 at ss_cold and −0.134 at ff_hot (Column slice layout note, section Fine gain after extraction).
 
-The schematic figures of the earlier sizes, before the layout, were 4.48, 4.40, 4.95 and 4.82 LSB at tt, ss_cold, ss_hot and ff_hot (schematic of commit 003e9f9 with wire estimates, working tree on top of commit 0f1301e). They are not comparable with the table above, because the schematic held none of the drawn wiring.
-
 ## Where the decision error comes from
 
-Most of the decision error is the bus. The testbench drives the bus through 450 Ω into 5 pF and CH, which settles a coarse step to 0.5 LSB in about 16 ns, close to the limit of the ramp settling row. With a 45 Ω drive instead, a run kept out of the testbench, the decision error without mismatch at ss_hot falls from 2.77 to 1.03 LSB. The comparator needs about 5 ns from the input crossing to a low CMP, so it decides on the bus as it was about 5 ns before the SYNC edge, and every nanosecond of delay costs the bus's settling over that nanosecond. A 0.6 um mirror, which halves the offset from xmn4 and the flicker noise, cost 0.9 LSB at ss_hot for this reason.
+Most of the decision error is the bus. The comparator needs about 5 ns from the input crossing to a low CMP, so it decides on the bus as it was about 5 ns before the SYNC edge. A coarse step of the real generator reaches the column late and slowly. At ss_hot, with the earlier 50 kΩ tap delay, the select line of the step to level 1 crossed VDDA/2 about 4.5 ns after the clock edge (1.0 ns of routed sequencer output and δ), the tree's output started to move 0.5 ns later and decayed with about 2 ns, and the ramp buffer followed it about 3 ns behind, which is its 48 MHz crossover at that corner. 15 ns after the edge the bus was still 3.7 LSB above its level and falling by about 1.6 LSB per ns, so each nanosecond taken off the path was worth about 2 LSB there. On the same step VREF dipped by 1.9 LSB between 12 and 16 ns, because the step pulls the array's 5 pF and CH through SADC1, and GI follows VREF through MR while GR follows the bus.
 
-On the extracted slice the bus is still the larger share. With this comparator at ss_hot without mismatch, a diagnostic copy of the testbench gives 2.78 LSB with a 45 Ω bus and 4.63 LSB with VREF on 1 Ω instead of 100 Ω, against 5.70 LSB as the testbench stands. The VREF stand-in kicks P, and with it GI, on every step of the bus, while GR follows the bus through CR. Both stand-ins stay as they are. What the comparator can change is its delay, and at ss_hot each nanosecond is worth about 0.4 LSB, because the bus's slowest remaining component decays with about 6.6 ns.
+The steps near the top of the string are the slowest. The tree's switches are NMOS with their gates at VDDA, and at 1.0 to 1.47 V on the source they have about a third of the gate drive they have at the bottom of the string, so the tree's output at level 1 lagged that at level 16 by about 2 ns. The coarse tree's switches of Gray bits 0 to 3 that serve levels 0 to 15 alone are now three times as wide, and the tap delay's resistor is 26 kΩ instead of 50 kΩ (design note on the level shifter and tap delay). The pair of Gray bit 4 keeps one width. With its top-half switch widened alone (attempt I below), level 16 decided 2 to 3 LSB early and the boundary error at ss_hot rose from 0.88 to 1.78 LSB, because the mid-scale conversion lies on level 16.
 
 After a coarse step out1 starts 0.8 to 0.9 V above the second stage's threshold, where the previous level left it, and comes back at the rate set by its own load against the first stage's output conductance. The recovery therefore follows the first stage's current and out1's capacitance, and not the pair's gm. The second stage then has to take out2 from near ground to about 0.8 V, the thick-oxide inverter's threshold on VDDL.
 
@@ -59,7 +57,7 @@ The sigma at level 15 (0.56 to 0.72 LSB on the schematic of the earlier sizes) i
 
 ## Load of the drawn slice
 
-The extracted slice of the present layout puts 11.0 fF of wiring on out1, 6.9 fF on out2, 25.2 fF on the tail and 22.1 fF on out3 (Column slice layout note, section Comparator loads). Removing wiring capacitors from the extracted netlist of the present comparator at ss_hot without mismatch (diagnostic runs of the testbench's deck, kept out of the project) lowers the decision error from 5.70 LSB to 4.90 LSB without out1's and to 5.08 LSB without out2's, so each fF on out1 or out2 costs about 0.09 LSB at ss_hot. On the earlier sizes the same test gave 1.5 LSB for out1's 11.3 fF, 0.37 LSB for out3's 22 fF and 0.12 LSB for the tail's 21 fF.
+The extracted slice of the present layout puts 11.0 fF of wiring on out1, 6.9 fF on out2, 25.2 fF on the tail and 22.1 fF on out3 (Column slice layout note, section Comparator loads). Removing wiring capacitors from the extracted netlist of the present comparator at ss_hot without mismatch (diagnostic runs of the earlier testbench's deck with its stand-in bus, kept out of the project) lowers the decision error from 5.70 LSB to 4.90 LSB without out1's and to 5.08 LSB without out2's, so each fF on out1 or out2 costs about 0.09 LSB at ss_hot. On the earlier sizes the same test gave 1.5 LSB for out1's 11.3 fF, 0.37 LSB for out3's 22 fF and 0.12 LSB for the tail's 21 fF.
 
 The same diagnostic on the earlier sizes ranked the candidate changes before any of them was drawn. Each was a change of the extracted netlist at ss_hot without mismatch, with xmn5 scaled to hold the mirror's current density, and read at level 15:
 
@@ -80,13 +78,35 @@ The second row shows how much the static offset weighs when xmn5 is not trimmed 
 
 ## Kickback
 
-When FBSW opens after a coarse trip, the comparator is overdriven by up to 32 LSB, and its tail sits up to 15 mV below its level at the trip point while out3 sits 14 mV above it. The charge on GR and VCOMP is then frozen, so GR moves by the coupling of these two nets through xmp2 when the comparator returns to its trip point in the fine phase. With about 12 fF to the tail and 5 fF to out3 against the 0.58 pF of CR in series with CH, that is about 0.2 LSB, and it depends on where VIN lies in the coarse bin. This is an estimate from operating points, not a measurement. The un-trip at the fine start held in every sample at every corner.
+When FBSW opens after a coarse trip, the comparator is overdriven by up to 32 LSB, and its tail sits up to 15 mV below its level at the trip point while out3 sits 14 mV above it. The charge on GR and VCOMP is then frozen, so GR moves by the coupling of these two nets through xmp2 when the comparator returns to its trip point in the fine phase. With about 12 fF to the tail and 5 fF to out3 against the 0.58 pF of CR in series with CH, that is about 0.2 LSB, and it depends on where VIN lies in the coarse bin. This is an estimate from operating points, not a measurement. The un-trip at the fine start held in every sample at every corner in the earlier testbench, which converted once after its bisections. The present testbench makes no conversion, and the un-trip is exercised by the conversion testbench's whole conversions.
 
 ## Design failures
 
-**The earlier sizes missed the decision error on the extracted slice.** They gave 8.68 LSB at ss_hot over 16 samples and 6.70 LSB without mismatch, against 4.95 LSB on their schematic, because out1 and out2 carried the drawn wiring above. The tail current went from 45 to 60 uA, the mirror from 3u to 2u, the second stage from 10 to 15 uA, and xmn5 was trimmed again to 1.1u. The row is now met at every corner, 7.995 LSB at ss_hot.
+**The stand-in bus hid most of the decision error at ss_hot.** The earlier testbench drove the bus from an ideal staircase through 450 Ω, arriving 3 ns after every edge at every corner and level, and VREF from an ideal source through 100 Ω, and it bisected levels 0, 15 and 31 alone. On it the row read 6.77, 6.86, 7.995 and 7.07 LSB (3 sigma of 16 samples at tt, ss_cold, ss_hot and ff_hot, extracted slice, working tree on top of commit 85f247a) and was met everywhere. The same circuit on the generator's own bus gave 2.93, 4.45, 10.39 and 2.32 LSB without mismatch, worst at level 1 at ss_hot (`signoff sim` of the present testbench, working tree on top of commit 70c81b2). This note had already found that the bus was most of the decision error, but the stand-in stayed, and the real generator's step was seen only through the settling row of the ramp bench.
 
-**The aim of 6.5 LSB at ss_hot was not reached.** The attempts after the present sizes, each drawn, extracted, trimmed for zero static offset and run at ss_hot without mismatch (`signoff sim CONFIG comparator --corner ss_hot --samples 0 -j 1`, working tree on top of commit 85f247a), were these:
+**The row is still missed at ss_hot.** Each attempt below changed the ramp generator alone and was run at ss_hot without mismatch, from a copy of the working tree (`signoff sim signoff/adc.toml comparator --corner ss_hot --samples 0 -j 1`). A to C ran on the testbench's first version, with 0.5 ns steps and every level on the full bracket, which read 10.28 LSB where the present one reads 10.39 LSB for the same circuit.
+
+| Attempt | ss_hot, no mismatch (LSB, worst level) | Other finding |
+|---|---|---|
+| none, δ resistor 50 kΩ | 10.39 (level 1) | |
+| A: δ resistor 26 kΩ | 8.41 (1) | vref_recovery 0.079 LSB at ff_hot, because the ramp bench parked the bus at edge 60 and the step now started within 1.5 ns of it; a conversion holds fine level 0 there, and the bench now parks at edge 61 |
+| B: VREF decoupling 100 pF | 10.02 (1) | |
+| C: A and B | 8.04 (1) | ramp_stability 59.5 degrees at ff_hot, against 60 |
+| D: δ resistor 13 kΩ and B | 7.30 (1) | |
+| H: δ resistor 13 kΩ | 7.55 (1) | select lines up to 0.42 ns ahead of FBSW's estimated opening, skew 0.24 ns |
+| F: C, every tree switch twice as wide | 7.05 (1) | |
+| G: A, the coarse tree's switches that serve levels 0 to 15 alone twice as wide, Gray bit 4's dummy at its old width | 6.43 (1) | level 16 at 2.47 LSB |
+| I: as G, the dummy scaled with its switch | 6.56 (1) | level 16 at 3.34 LSB; boundary_error 1.78 LSB at ss_hot and 1.25 at tt (0.88 and 1.11 before) |
+| J: as I, three times as wide | 6.19 (1) | level 16 at 1.61 LSB |
+| K: J, δ resistor 19 kΩ | 5.82 (1) | select lines ahead of FBSW's estimated opening at ss and fs, −20 C |
+| L: J, Gray bit 5's switch and the coarse select switch wider too | 7.86 (0) | |
+| M: A, the widened switches of bits 0 to 3 alone, twice as wide | 6.56 (1) | level 16 at 5.21 LSB, in line with its neighbours; boundary_error 0.961 LSB at ss_hot |
+| N: as M, three times as wide (taken) | 6.19 (1) | boundary_error 0.962 LSB at ss_hot and 1.123 at tt, ramp_stability 60.83 degrees at ff_hot |
+The present circuit is N. With a sigma near 0.7 LSB, the 8 LSB row needs about 5.7 LSB without mismatch at ss_hot, so it stays open with these attempts. What remains is mostly the ramp buffer, whose output follows the tree about 3 ns behind at ss_hot. Its crossover is set by the phase margin at ff_hot, which has 0.9 degrees to spare, and a faster output stage would take more than the 0.6 mW left under the power row. The comparator's own delay could be cut only in a redrawn slice.
+
+**The earlier sizes missed the decision error on the extracted slice.** They gave 8.68 LSB at ss_hot over 16 samples and 6.70 LSB without mismatch, against 4.95 LSB on their schematic, because out1 and out2 carried the drawn wiring above. The tail current went from 45 to 60 uA, the mirror from 3u to 2u, the second stage from 10 to 15 uA, and xmn5 was trimmed again to 1.1u. The row was then met at every corner on the earlier testbench's stand-in bus, 7.995 LSB at ss_hot.
+
+**The aim of 6.5 LSB at ss_hot was not reached on the stand-in bus.** The attempts after the present sizes, each drawn, extracted, trimmed for zero static offset and run at ss_hot without mismatch (`signoff sim CONFIG comparator --corner ss_hot --samples 0 -j 1`, working tree on top of commit 85f247a), were these:
 
 | Attempt | Current from VDDA (uA) | ss_hot, no mismatch (LSB) |
 |---|---|---|
@@ -97,7 +117,7 @@ When FBSW opens after a coarse trip, the comparator is overdriven by up to 32 LS
 | Second stage at 20 uA | 85 | 5.57 |
 | Mirror 1.5u | 80 | 5.70 |
 
-With the present sigma of 0.71 LSB the aim needs a mean near 4.4 LSB, about 1.3 LSB below the best of these. The second stage at 20 uA gains 0.13 LSB for 16 uW more, so it was not taken. The mirror at 1.5u did not pass LVS as drawn, because its 0.375 um fingers came out of the generator at 0.38 um, so its figure is from a layout 1% wider than its schematic. It gained nothing, while it raises the auto-zero level and so cuts the tail's headroom at level 0. A small diode-connected NMOS on out1, which lowers the first stage's gain and so its output time constant, was tried in the extracted netlist only (0.3u/0.45u and 0.3u/1u, xmn5 trimmed again): it gave 5.53 and 5.45 LSB, but its trim left +0.64 and +0.27 mV of static offset at ss_hot, which alone is worth about that much, so it was not drawn. Within the power budget the aim depends on the bus more than on the comparator, since the 45 Ω diagnostic above removes about 3 LSB. The testbench's stand-in for the ramp stays as it is, so the figure to watch is the real ramp generator's settling in the conversion testbench.
+With the present sigma of 0.71 LSB the aim needs a mean near 4.4 LSB, about 1.3 LSB below the best of these. The second stage at 20 uA gains 0.13 LSB for 16 uW more, so it was not taken. The mirror at 1.5u did not pass LVS as drawn, because its 0.375 um fingers came out of the generator at 0.38 um, so its figure is from a layout 1% wider than its schematic. It gained nothing, while it raises the auto-zero level and so cuts the tail's headroom at level 0. A small diode-connected NMOS on out1, which lowers the first stage's gain and so its output time constant, was tried in the extracted netlist only (0.3u/0.45u and 0.3u/1u, xmn5 trimmed again): it gave 5.53 and 5.45 LSB, but its trim left +0.64 and +0.27 mV of static offset at ss_hot, which alone is worth about that much, so it was not drawn. Within the power budget the aim depended on the bus more than on the comparator: with the stand-in's 450 Ω at 45 Ω the same deck read 2.78 LSB at ss_hot, and with VREF on 1 Ω 4.63 LSB.
 
 **A gain trim on GI fixed the boundary row in the wrong block.** In the clean-clone CI run of commit 1dfd932 the top boundary converted 1.41 LSB above the mid-scale conversion at tt and 2.03 LSB at ss_hot, against the ±1 LSB row, while the comparator bench, whose ramp is an ideal source, gave nearly the same decision error at levels 0, 15 and 31 (3.96, 4.09 and 4.10 LSB at tt without mismatch). Copies of the conversion bench at tt with 3 fF added on GI or on GR moved the error by −1.53 and +1.31 LSB, so a capacitor on GI can set the ratio of the CS and CR paths (working tree on top of commit fd0a440). We drew the smallest cmim that the deck allows (1.14 um × 1.15 um, 1.3 um2) beside xmaz1 with GI on its bottom plate, about 3.3 fF on GI after extraction, and the conversion bench then gave −0.21 LSB at tt, −0.32 at ss_cold, −0.36 at ss_hot and −0.78 at ff_hot (commit 6e57feb). But the comparator bench over 16 samples at ss_hot went from 7.995 to 9.03 LSB against the 8 LSB row: level 0 rose by about 1.5 LSB and level 31 fell, because the trim unbalances a pair of paths that were balanced. The trim was reverted.
 
@@ -113,4 +133,4 @@ The error lies in the ramp generator's reference, not in the slice. The halved s
 
 ## Testbench
 
-The comparator testbench bisects VIN at coarse levels 0, 15 and 31 in one run, so that all three see one mismatch draw, with eight runs on a 32 LSB bracket (0.125 LSB). It prints each level's figure and the worst of them, by magnitude, as decision_error_lsb, then converts once in the middle of a level-15 bin for fine_untrip, γ and the slice power. A run takes about 34 s of CPU, against about 19 s with level 15 alone.
+The comparator testbench is a command bench (benches/comparator.py) that runs three decks at each corner and sample. The model's levels deck gives the generator's DC bus levels and VREF, and each level's threshold is VREF + VAZ − bus at those levels, so the string's and buffers' offsets drop out. The generator deck (benches/comparator_bus.sp) runs the ramp generator on transistors through a coarse ramp, with the tap bits of the sequencer after their routed delay, 5 Ω references, IBIAS, the array's 5 pF between bus and VREF, and one column on its level shifters as load. It writes the bus and VREF, and the slice deck (benches/comparator.sp) replays them through 5 Ω into the slice with an XSPICE file source. The slice deck bisects VIN at coarse levels 0, 1, 2, 8, 15, 16, 28 and 31, where each Gray bit of the tap code changes, and a trip is CMP below VDDL/2 at the SYNC edge of that level. Level 0 takes eight runs on a bracket of −8 to 24 LSB, every later level six runs on 8 LSB about the level before, both to 0.125 LSB, and a narrow bracket that misses the trip is searched again wide. The deck prints each level and the worst by magnitude as decision_error_lsb. A sample takes about 3.5 minutes of CPU at ss_hot: 8 s of DC levels, 90 s of generator and 110 s of bisection.

@@ -62,3 +62,19 @@ We first tried the RC on the VDDL side, between the tap bit and two VDDL inverte
 ## Skew between two RC edges
 
 With an RC from each latch node into its own cap to vss and one driver on each RC node, out and out_b switched 0.17 to 1.45 ns apart, depending on the driver's pmos to nmos ratio and the corner. Each driver trips on its own exponential edge, and a trip point off mid-rail by a fraction x of VDDA moves the two crossings apart by about 4x times the RC time constant. With τ near 3 ns, holding 0.15 ns would need the trip point within a few tens of mV over the corners. Moving the delay caps from vss to the opposite outputs, as described above, brought the skew under 0.09 ns at every corner. The RC nodes stay within 3 mV above VDDA and 55 mV below ground.
+
+## Shorter δ for the coarse decision
+
+The comparator testbench on the ramp generator's own bus showed that δ costs the coarse decision about 2 LSB per ns at ss_hot, because the comparator decides on the bus as it was some 5 ns before the SYNC edge, while a step near the top of the string is still moving there (design note on the comparator). The delay resistor is now 26 kΩ (rppd 0.5u × 12u with three bends) instead of 50 kΩ, which takes about 1 ns off δ. The table gives both against the FBSW path of the routed sequencer: each cell's input is driven 1 kΩ from a logic source that leaves the clock edge after the flow's routed delay (FBSW 1.22 ns at 1.08 V, the tap bits 1.02 ns, interpolated on the logic rail as in the benches), the level shifter carries 30 fF and a 4u/0.45u gate per output, and each select line carries 100 fF. The opening is the later of the level shifter's two outputs crossing VDDA/2, and the margin is the earliest select-line crossing of a rising or a falling tap bit less the opening and the 0.5 ns of FBSW's bootstrapped gate. Skew is between the two select lines of one edge. These are plain ngspice runs of a scratch deck with the kit's corner sections, not kept in the project.
+
+| Corner | Opening (ns) | δ with 50 kΩ, from the clock (ns) | Margin (ns) | δ with 26 kΩ, from the clock (ns) | Margin (ns) | Skew (ns) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 1.2 V, 27 C | 1.55 | 3.43 to 3.60 | 1.38 | 2.39 to 2.56 | 0.34 | 0.08 |
+| ss, 3.0 V, 1.08 V, 85 C | 2.36 | 4.30 to 4.63 | 1.44 | 3.13 to 3.46 | 0.27 | 0.15 |
+| ss, 3.0 V, 1.08 V, −20 C | 2.43 | 4.17 to 4.65 | 1.24 | 3.05 to 3.51 | 0.12 | 0.07 |
+| ff, 3.6 V, 1.32 V, 85 C | 1.01 | 2.85 to 2.92 | 1.34 | 1.90 to 1.99 | 0.39 | 0.10 |
+| ff, 3.6 V, 1.32 V, −20 C | 0.97 | 2.74 to 2.83 | 1.27 | 1.83 to 1.92 | 0.35 | 0.05 |
+| fs, 3.6 V, 1.08 V, −20 C | 2.15 | 3.70 to 4.06 | 1.04 | 2.72 to 3.09 | 0.07 | 0.03 |
+| sf, 3.0 V, 1.08 V, −20 C | 2.14 | 3.83 to 4.10 | 1.19 | 2.82 to 3.08 | 0.18 | 0.08 |
+
+The select line is not yet the bus. At ss_hot the tree's output starts to move about 0.5 ns after the select line crosses VDDA/2, and the bus at the column about 1.7 ns after it (coarse level 1 in the generator run of the comparator testbench, with the 50 kΩ cell), so the bus moves later still than the margins above say. A 13 kΩ resistor gained another 0.9 LSB at ss_hot, but it put the select lines up to 0.42 ns ahead of the estimated opening (fs, −20 C) and their skew at 0.24 ns (ss_hot), so it was not taken.
