@@ -18,7 +18,7 @@ VREF was first sampled 2 ns after each clock edge. At edge 45 that sample fell j
 
 The ramp bench reads each coarse level of its ramp 0.1 ns before the next clock edge and compares it with the tap of an ideal string between the voltages at the string's VRT and VRB pins at the same instant, level i being VRB + (31 − i)·(VRT − VRB)/33. It prints the error of every level and `level_spread_lsb`, the largest minus the smallest error in LSB of 1/1024 V. The reference impedance of the bench therefore does not enter the figure.
 
-The bench also runs the slew of a conversion at edge 56, from level 31 up to fine level 0 (tap code with bit 6 set and Gray code 0), with FBSW still open as it would be after the coarse decision. It prints `vref_recovery_lsb`, the distance of VREF from its quiet value before the parking jump at the instant where SADC1 opens, 1.5 ns after edge 60. SADC1 stays closed in the bench, since VREF up to that instant does not depend on it. FBSW closes 2 ns after edge 60 for the single steps, and the bus moves to the parking level at the same edge. VCOMP then reaches the bus 2.5 cycles before the single step at edge 63, which settled in 16.9 ns at tt on the schematic slice, below the 18.4 ns of the worst step. A run with the old order of these edges and the new cells was not made.
+The bench also runs the slew of a conversion at edge 56, from level 31 up to fine level 0 (tap code with bit 6 set and Gray code 0), with FBSW still open as it would be after the coarse decision. It prints `vref_recovery_lsb`, the distance of VREF from its quiet value before the parking jump at the instant where SADC1 opens, 1.5 ns after edge 60. SADC1 stays closed in the bench, since VREF up to that instant does not depend on it. FBSW closes 2 ns after edge 60 for the single steps, and the bus moves to the parking level at edge 61. It moved at edge 60 until the tap delay was shortened, when the parking step started within 1.5 ns of that edge at ff_hot and vref_recovery read 0.079 LSB there; a conversion holds fine level 0 over edge 60. VCOMP then reaches the bus 1.5 cycles before the single step at edge 63.
 
 The loop bench now prints `loop_gain_db`, the ramp buffer's loop gain at 10 Hz.
 

@@ -45,7 +45,7 @@ We tried three changes to the tree in a plain ngspice deck of single steps throu
 - All switches 1.5 times wider gave the same result in a milder form (22.9 ns against 19.8 ns at ss_hot for the worst single step).
 - A half-width dummy on every tap, driven by the complementary select line, cancels each tap's feedthrough and channel charge. It added 50 % to the load of the bit-0 select lines and slowed their edges, and the worst step went from 20.3 to 21.2 ns at ss_hot.
 
-The tree keeps its widths (2, 3, 4, 5, 5, 6 and 8 um for bits 0 to 6).
+The tree kept its widths (2, 3, 4, 5, 5, 6 and 8 um for bits 0 to 6) until the comparator testbench moved onto the generator's own bus. The coarse tree's switches of bits 0 to 3 that serve levels 0 to 15 alone are now three times as wide, which took 2.2 LSB off the decision error at ss_hot (design note on the comparator). The string's slow mode is half as long as when the first try above was made (section Half the string resistance), and with the wider switches the ramp bench settles in 14.2 ns at tt and 21.0 ns at ss_hot, against 13.0 and 20.3 ns with the tap delay change alone in a copy that still parked the bus at edge 60 (`signoff sim` of the ramp bench without mismatch, working trees on top of commit 99f13b8). The VCOMP level spread at tt is 0.149 LSB, against 0.073 LSB in the CI run of commit 674d410, within its 0.2 LSB line.
 
 ## Half the string resistance
 
