@@ -8,9 +8,10 @@ the plan as it then stood. The plan now carries every fix, and no limit was ease
 
 The last column names the test or run that covers a finding, or the part that is still to
 come. Rows marked *to come* are on the pending list (signoff/pending) until their run exists.
-Benches named there ran in the CI runs on clean clones: commit 674d410 for the transistor benches
-(figures in the README), and commit 4eeca09 for the model, logic and flow benches and the routed
-delays in the conversion and hold benches; make targets name their design notes.
+Benches named there ran in the CI runs on clean clones: commit 674d410 for the transistor benches,
+commit 4eeca09 for the model, logic and flow benches and the routed delays in the conversion and
+hold benches, and commit c983ba9 for the comparator bench on the generator's bus (figures in the
+README); make targets name their design notes.
 
 .. list-table::
    :header-rows: 1

@@ -31,43 +31,42 @@ the logic at 1.08 to 1.32 V. The input spans 1.0 to 2.0 V.
 
 ## Results
 
-The rows of `signoff run signoff/adc.toml` in the CI run of commit 4eeca09 on a clean clone
-(2026-12-24, 4618 s for its spec check; the logic and flow benches run no corner). Its spec check failed on model_agreement at ss_hot,
-which was not yet on the open items (added in the commit after it); every other miss was. Sampler, comparator and ramp-hold
-network run as the drawn column slice, extracted with its capacitances; the ramp generator, bias,
-level shifters and tap delays run as schematics (signoff's table labels every row "on the
-schematic" for that reason). The comparator noise is an estimate from .noise on the comparator's
-schematic. Mismatch rows give 3 sigma of 16 samples about the mean, the end farther from zero
-shown (both ends for the fine-window shift). Corners: tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V),
-ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
+The rows of `signoff run signoff/adc.toml` in the CI run of commit c983ba9 on a clean clone
+(2026-12-24, 5067 s for its spec check; the logic and flow benches run no corner). Its spec check
+failed only on the open items, and on the open item for model_agreement, under which nothing failed
+any more; that item was removed in the commit after it. Sampler, comparator and ramp-hold network
+run as the drawn column slice, extracted with its capacitances; the ramp generator, bias, level
+shifters and tap delays run as schematics (signoff's table labels every row "on the schematic" for
+that reason). The comparator bench runs the slice on the ramp generator's own bus and VREF. The
+comparator noise is an estimate from .noise on the comparator's schematic. Mismatch rows give 3
+sigma of 16 samples about the mean, the end farther from zero shown (both ends for the fine-window
+shift). Corners: tt (27 C, 3.3 V), ss_cold (−20 C, 3.0 V), ss_hot (85 C, 3.0 V), ff_hot (85 C, 3.6 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.113 | | | | open |
-| boundary_error, LSB (extracted) | ≤ 1 | 1.113 | 1.074 | 0.877 | 0.804 | open |
-| power, mW (extracted) | ≤ 5 | 4.36 | | | | met |
-| decision_error, LSB, without mismatch, on the generator's bus (extracted; see below) | ≤ 8 | 2.44 | 3.26 | 6.19 | 2.08 | open |
-| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | open |
+| function_typ: boundary conversions against ideal, LSB (extracted) | ≤ 1 | 1.123 | | | | open |
+| boundary_error, LSB (extracted) | ≤ 1 | 1.123 | 1.077 | 0.962 | 0.779 | open |
+| power, mW (extracted) | ≤ 5 | 4.32 | | | | met |
+| decision_error, LSB, 3 sigma (extracted) | ≤ 8 | 5.06 | 5.73 | 8.34 | 4.98 | open |
+| hold_spread, LSB, 3 sigma (extracted) | ≤ 0.5 | 0.70 | 0.69 | 1.07 | 1.18 | open |
 | sampler_sfdr, dB (extracted) | ≥ 68 (stretch 74) | 79.6 | 79.5 | 76.4 | 82.2 | met |
 | comparator_noise, uV (comparator schematic) | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | met |
-| ramp_settling, ns (extracted) | ≤ 20 | 14.6 | 18.5 | 21.8 | 18.2 | open |
-| ramp_stability, deg (coarse tree; see below) | ≥ 60 | 68.8 | 75.6 | 71.2 | 60.8 | met |
+| ramp_settling, ns (extracted) | ≤ 20 | 14.2 | 17.9 | 21.0 | 16.1 | open |
+| ramp_stability, deg (coarse tree; see below) | ≥ 60 | 68.8 | 75.6 | 72.0 | 60.8 | met |
 | vref_stability, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | met |
 | fine_window_shift, LSB, 3 sigma (project row, extracted) | within ±3 | −2.89, +2.52 | −2.78, +2.55 | −2.74, +2.77 | −3.008, +2.48 | open |
-| vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.073 | 0.205 | 0.741 | 0.158 | open |
-| vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.005 | 0.002 | 0.000 | 0.006 | met |
-
-The decision_error row is the exception: the comparator bench now runs on the ramp generator's own bus and VREF, with the 26 kΩ tap delay and the wider top-half tree switches, and its figures are `signoff sim` runs without mismatch (working tree on top of commit 99f13b8, design note on the comparator). The row is open at ss_hot. The tap delay and tree changes came after the run above, so its other ramp and conversion figures are those of the earlier generator.
+| vcomp_level_spread, LSB (project row, extracted) | ≤ 0.2 | 0.149 | 0.204 | 0.403 | 0.151 | open |
+| vref_recovery, LSB (project row, extracted) | ≤ 0.05 | 0.015 | 0.011 | 0.007 | 0.025 | met |
 
 The model, logic and flow rows of the same run:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model_dnl, LSB (model) | ≤ 0.5 | 0.126 | 0.068 | 0.154 | 0.217 | met |
+| model_dnl, LSB (model) | ≤ 0.5 | 0.127 | 0.055 | 0.098 | 0.222 | met |
 | model_missing_codes (model) | 0 | 0 | 0 | 0 | 0 | met |
-| model_inl, LSB, end-point line (model) | ≤ 1 | 0.294 | 0.280 | 0.816 | 0.261 | met |
-| model_sndr, dB (model, stretch) | ≥ 58 | 59.84 | 59.87 | 58.16 | 59.76 | met |
-| model_agreement, LSB (model against transistors) | ≤ 1 | 0.070 | 0.072 | 1.0009 | 0.046 | open |
+| model_inl, LSB, end-point line (model) | ≤ 1 | 0.330 | 0.155 | 0.437 | 0.286 | met |
+| model_sndr, dB (model, stretch) | ≥ 58 | 59.86 | 60.09 | 59.28 | 59.69 | met |
+| model_agreement, LSB (model against transistors) | ≤ 1 | 0.075 | 0.569 | 0.046 | 0.058 | met |
 | logic_bench, failures (Icarus) | 0 | 0 | | | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | | | met |
 | flow_setup, ns (routed, slow and fast Liberty, 5 % derate) | ≥ 0 | 0.079 | | | | met |

@@ -85,13 +85,13 @@ Cycle n starts at rising edge n of the conversion. Switches that act at n.5 act 
 | 60, 61 | | SADC1 opens, SADC2 closes |
 | 64 to 127 | Fine level j in cycle 64 + j, LSB/γ a step | The first trip sampled from edge 65 stops D2; no trip gives D2 = 63 |
 
-The tap code reaches the bus through the tap delay δ (4.5 ns to the start of the bus's move at
+The tap code reaches the bus through the tap delay δ (3.1 ns to the start of the bus's move at
 tt, from the model bench's step fit), so FBSW, which the routed sequencer drives within 1.22 ns of
 the edge at its slow corner, opens before the bus moves.
 
 ## Results
 
-Every figure is from the CI run of commit 4eeca09 (`signoff run signoff/adc.toml` on a clean
+Every figure is from the CI run of commit c983ba9 (`signoff run signoff/adc.toml` on a clean
 clone), with the column slice drawn and extracted and the ramp generator, level shifters and tap
 delays as schematics, and the sequencer's routed output delays. Mismatch rows give 3 sigma of 16
 samples about the mean. The noise is an estimate from .noise, as ngspice has no periodic noise
@@ -99,25 +99,25 @@ analysis.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Boundary conversions against ideal after the mid-scale offset, LSB | ±1 | 1.113 | 1.074 | 0.877 | 0.804 | extracted slice |
-| Coarse decision error on the generator's bus, LSB, without mismatch (see below) | ≤ 8 | 2.44 | 3.26 | 6.19 | 2.08 | extracted slice |
-| Level held on CH, spread over five levels, LSB, with mismatch | ≤ 0.5 | 0.67 | 0.81 | 1.80 | 1.07 | extracted slice |
+| Boundary conversions against ideal after the mid-scale offset, LSB | ±1 | 1.123 | 1.077 | 0.962 | 0.779 | extracted slice |
+| Coarse decision error on the generator's bus, LSB, with mismatch | ≤ 8 | 5.06 | 5.73 | 8.34 | 4.98 | extracted slice |
+| Level held on CH, spread over five levels, LSB, with mismatch | ≤ 0.5 | 0.70 | 0.69 | 1.07 | 1.18 | extracted slice |
 | Sampler SFDR, 195 kHz full-span sine, dB | ≥ 68 (74 stretch) | 79.6 | 79.5 | 76.4 | 82.2 | extracted slice |
 | Comparator input noise after auto-zero, uV rms | ≤ 250 | 197.9 | 194.0 | 223.2 | 207.5 | comparator schematic, .noise estimate |
-| Ramp settling of a coarse step to 0.5 LSB, ns | ≤ 20 | 14.6 | 18.5 | 21.8 | 18.2 | extracted slice |
-| Ramp buffer phase margin, deg (coarse tree) | ≥ 60 | 68.8 | 75.6 | 71.2 | 60.8 | schematic |
+| Ramp settling of a coarse step to 0.5 LSB, ns | ≤ 20 | 14.2 | 17.9 | 21.0 | 16.1 | extracted slice |
+| Ramp buffer phase margin, deg (coarse tree) | ≥ 60 | 68.8 | 75.6 | 72.0 | 60.8 | schematic |
 | VREF buffer phase margin, deg | ≥ 60 | 81.1 | 80.9 | 82.7 | 81.1 | schematic |
-| Power, ramp generator and one column, mW | ≤ 5 | 4.36 | | | | extracted slice |
-| DNL, LSB | ±0.5 | 0.126 | 0.068 | 0.154 | 0.217 | model |
+| Power, ramp generator and one column, mW | ≤ 5 | 4.32 | | | | extracted slice |
+| DNL, LSB | ±0.5 | 0.127 | 0.055 | 0.098 | 0.222 | model |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | model |
-| INL against the end-point line, LSB | ±1 | 0.294 | 0.280 | 0.816 | 0.261 | model |
-| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.84 | 59.87 | 58.16 | 59.76 | model |
-| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.070 | 0.072 | 1.0009 | 0.046 | model and extracted slice |
+| INL against the end-point line, LSB | ±1 | 0.330 | 0.155 | 0.437 | 0.286 | model |
+| SNDR, 500 LSB sine at 194.7 kHz, dB | ≥ 58 (stretch) | 59.86 | 60.09 | 59.28 | 59.69 | model |
+| Model against transistors on the boundary conversions, LSB | ≤ 1 | 0.075 | 0.569 | 0.046 | 0.058 | model and extracted slice |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, ns; routing violations | ≥ 0; 0 | 0.079, 0.069; 0 | | | | routed sequencer, slow and fast Liberty, 5 % derate |
 | Column slice area, um² | reported | 29,643 | | | | drawn slice (slice configuration, CI run of commit 674d410) |
 
-The coarse decision error is measured on the ramp generator's own bus and VREF, without mismatch (`signoff sim` runs on top of commit 99f13b8, design note on the comparator), and the row is open at ss_hot. The other rows of the table come from the earlier generator, before its tap delay and tree changes.
+The coarse decision error is measured on the ramp generator's own bus and VREF and misses its row at ss_hot (design note on the comparator).
 
 ## Curves
 
@@ -158,16 +158,18 @@ The drawn column slice (sampler, comparator and ramp-hold network), 168.5 um × 
 The figures below miss their limits in the runs named above. The design notes on the open rows
 record three attempts at each, and signoff/pending lists them.
 
-- Boundary conversions: 1.113 LSB at tt and 1.074 LSB at ss_cold against ±1 LSB. About 1.0 LSB of
+- Boundary conversions: 1.123 LSB at tt and 1.077 LSB at ss_cold against ±1 LSB. About 1.0 LSB of
   it is the string's 228 uA in the 5 ohm that the benches give each reference pin, a gain error
   common to coarse and fine levels.
-- Level held on CH: 0.67 to 1.80 LSB against 0.5 LSB. At ss_hot VCOMP still trails the bus when
+- Level held on CH: 0.69 to 1.18 LSB against 0.5 LSB. At ss_hot VCOMP still trails the bus when
   FBSW opens.
-- Ramp settling: 21.8 ns at ss_hot against 20 ns.
-- VCOMP level spread (a line of the hold budget): 0.205 LSB at ss_cold and 0.741 LSB at ss_hot
+- Ramp settling: 21.0 ns at ss_hot against 20 ns.
+- VCOMP level spread (a line of the hold budget): 0.204 LSB at ss_cold and 0.403 LSB at ss_hot
   against 0.2 LSB.
 - Fine-window shift (a line of the redundancy budget): −3.008 LSB at ff_hot against ±3 LSB.
 - The ramp buffer's phase margin with the fine tree selected is 57.6 degrees at ff_hot; the
   stability row is measured with the coarse tree.
-- The model agrees with the transistors within 1.0009 LSB at ss_hot against 1 LSB: its fine trips
-  there come about one LSB later than the transistors' (design note on the model).
+- Coarse decision error: 8.34 LSB at ss_hot against 8 LSB, with mismatch. A coarse step near the
+  top of the string reaches the column late at that corner, through the tree and the ramp buffer
+  (design note on the comparator). It lies within the fine window's 16 LSB of redundancy, but
+  above the 8 LSB line that the redundancy budget gives it.

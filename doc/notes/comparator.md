@@ -39,7 +39,7 @@ The comparator testbench runs the slice on the ramp generator's own bus and VREF
 | ss_hot | 6.19 | 5.26 | 6.19 | 5.93 | 5.55 | 5.87 | 5.22 | 5.10 | 5.01 |
 | ff_hot | 2.08 | 1.42 | 1.69 | 1.68 | 1.75 | 2.08 | 1.58 | 1.71 | 1.77 |
 
-These come from `signoff sim signoff/adc.toml comparator --corner C --samples 0 -j 1`, one corner a run, working tree on top of commit 99f13b8. With mismatch the row is judged as 3 sigma of 16 samples about the mean. At ss_hot that is 8.34 LSB against 8 (mean 6.08, sigma 0.75, the same command with 16 samples), so the row stays open (Design failures).
+These come from `signoff sim signoff/adc.toml comparator --corner C --samples 0 -j 1`, one corner a run, working tree on top of commit 99f13b8. With mismatch the row is judged as 3 sigma of 16 samples about the mean: 5.06 LSB at tt, 5.73 at ss_cold, 8.34 at ss_hot and 4.98 at ff_hot in the CI run of commit c983ba9 (at ss_hot mean 6.08 and sigma 0.75, the same as a `signoff sim` of 16 samples before it), so the row stays open at ss_hot (Design failures).
 
 Noise after auto-zero, an estimate from .noise on the schematic (`signoff sim CONFIG noise --corner C`, with the deck's include pointed at this comparator), is 197.9 uV at tt, 194.0 uV at ss_cold, 223.2 uV at ss_hot and 207.5 uV at ff_hot (188.1, 186.4, 205.5 and 196.4 uV with the earlier sizes). The rise comes with the narrower mirror at a higher current (the noise was not split by device). The sampler testbench at tt on the extracted slice gives an SFDR of 79.6 dB (`signoff sim CONFIG sampler --corner tt`), against 79.9 dB for the earlier sizes on their own layout with the same command.
 

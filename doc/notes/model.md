@@ -85,31 +85,30 @@ transistor run at every corner: ngspice lowercases the path in a d_cosim model l
 sequencer's image was not found and VALID never rose. The bench now copies the image into the
 transistor run's folder and names it there, as signoff does for its own decks (commit 4eeca09).
 
-## One LSB late again at ss_hot
+## One LSB late at ss_hot in an earlier generator
 
 In the CI run of commit 4eeca09 the model agreed with the transistors within 0.070 LSB at tt and
 0.046 LSB at ff_hot, but within 1.0009 LSB at ss_hot against the 1 LSB row. There its three
-boundary conversions resolve 0.98 to 1.00 LSB above the transistors', and its fine trips need
-1.46 mV past the comparator's auto-zeroed value where the transistors' need 0.08 mV, the same
-signature as at tt before the fine delay table. A likely cause, not yet tested: the fine table is
-taken after 200 ns one LSB above the trip, while in a conversion the comparator comes down the fine
-ramp one LSB every 20 ns, so at ss_hot the table may still be slower than the comparator in the
-ramp. Not mended yet; the row is open
-(signoff/pending). The next attempt is a fine table taken on a short ramp of one-LSB steps ahead
-of each overdrive, as the fine phase drives it.
+boundary conversions resolved 0.98 to 1.00 LSB above the transistors', and its fine trips needed
+1.46 mV past the comparator's auto-zeroed value where the transistors' needed 0.08 mV, the same
+signature as at tt before the fine delay table. The model was not changed. With the shorter tap
+delay and the wider top-half tree switches of the ramp generator (design note on the comparator),
+the CI run of commit c983ba9 gives 0.046 LSB at ss_hot and 0.569 LSB at ss_cold, and the row is met
+at every corner. Why ss_hot moved was not analysed, and ss_cold rose from 0.072 LSB, so the fine
+delay table taken after 200 ns one LSB above the trip stays the first suspect if the row moves
+again.
 
 ## Figures
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | Agreement (LSB) |
 |---|---|---|---|---|---|
-| tt | 0.126 | 0.294 | 0 | 59.84 | 0.070 |
-| ss_cold | 0.068 | 0.280 | 0 | 59.87 | 0.072 |
-| ss_hot | 0.154 | 0.816 | 0 | 58.16 | 1.0009 |
-| ff_hot | 0.217 | 0.261 | 0 | 59.76 | 0.046 |
+| tt | 0.127 | 0.330 | 0 | 59.86 | 0.075 |
+| ss_cold | 0.055 | 0.155 | 0 | 60.09 | 0.569 |
+| ss_hot | 0.098 | 0.437 | 0 | 59.28 | 0.046 |
+| ff_hot | 0.222 | 0.286 | 0 | 59.69 | 0.058 |
 
-These are the model bench's figures in the CI run of commit 4eeca09 on a clean clone. `signoff
-sim` of the bench on commit daa4ac4's tree had given the same at tt and ff_hot.
+These are the model bench's figures in the CI run of commit c983ba9 on a clean clone.
 
 `make model-records` (a ramp histogram of 64 hits a code and a sine of 16384 samples at each
-corner) has not produced a record yet: a run of model/records.py on the parameter files above
-was stopped before its first histogram finished, to leave the cores to CI.
+corner) has not produced a record yet: a run of model/records.py on the parameter files of the CI
+run of commit 4eeca09 was stopped before its first histogram finished, to leave the cores to CI.

@@ -6,21 +6,21 @@ into lines (architecture, section Budgets). Two of the design's own figures are 
 
 | Line of the coarse decision error | Plan (LSB) | Measured, worst corner (LSB) | Source |
 |---|---|---|---|
-| Comparator offset after auto-zero plus delay, with mismatch (the specification's row) | 8 (design aim 5) | 7.995 at ss_hot, 6.86 at ss_cold | decision_error, 3 sigma of 16 samples, CI run of commit a5f247c |
+| Comparator offset after auto-zero plus delay, with mismatch (the specification's row) | 8 (design aim 5) | 8.34 at ss_hot, 5.73 at ss_cold | decision_error on the ramp generator's own bus, 3 sigma of 16 samples, CI run of commit c983ba9 |
 | Bus not settled at the SYNC edge, and bus movement before FBSW opens | 1.5 | not measured on its own | |
 | Kickback and hysteresis of the comparator | 1 | not measured on its own | |
 | Fine latency | 1 | not measured on its own | |
 | Fine-window shift, 3 sigma of mismatch | 3 | 3.74 at ss_hot, 3.45 at ss_cold | fine_window_shift, 16 samples, CI run of commit a5f247c |
-| Margin | 1.5 | 0.76 left at ss_hot, 2.19 at ss_cold | the lines above |
+| Margin | 1.5 | 0.42 left at ss_hot, 3.32 at ss_cold | the lines above |
 
 The CI run of commit 674d410, whose tap trees have dummies and therefore other mismatch draws of
 the same buffers, gives the fine-window shift −3.008 LSB at ff_hot and at most 2.89 LSB elsewhere;
 the budget above keeps the larger figures of commit a5f247c.
 
-The comparator's line is the specification's row, which it meets, so it keeps its 8 LSB even though
-the design aimed at 5. The fine-window shift's overage, 0.74 LSB at ss_hot, moves into the margin
-line, which keeps 0.76 LSB. The sum of the lines is then 15.24 LSB at ss_hot and 13.81 LSB at
-ss_cold, within the 16 LSB of the window. The three lines that are not measured on their own are
+The comparator's line is the specification's row, which misses by 0.34 LSB at ss_hot on the
+generator's own bus (design note on the comparator). That overage and the fine-window shift's,
+0.74 LSB at ss_hot, move into the margin line, which keeps 0.42 LSB. The sum of the lines is then
+15.58 LSB at ss_hot and 12.68 LSB at ss_cold, within the 16 LSB of the window. The three lines that are not measured on their own are
 taken at their plan values.
 
 ## Whole-circuit run at ss_cold
