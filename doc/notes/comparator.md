@@ -102,7 +102,7 @@ When FBSW opens after a coarse trip, the comparator is overdriven by up to 32 LS
 | L: J, Gray bit 5's switch and the coarse select switch wider too | 7.86 (0) | |
 | M: A, the widened switches of bits 0 to 3 alone, twice as wide | 6.56 (1) | level 16 at 5.21 LSB, in line with its neighbours; boundary_error 0.961 LSB at ss_hot |
 | N: as M, three times as wide (taken) | 6.19 (1) | boundary_error 0.962 LSB at ss_hot and 1.123 at tt, ramp_stability 60.83 degrees at ff_hot |
-The present circuit is N. With a sigma near 0.7 LSB, the 8 LSB row needs about 5.7 LSB without mismatch at ss_hot, so it stays open with these attempts. What remains is mostly the ramp buffer, whose output follows the tree about 3 ns behind at ss_hot. Its crossover is set by the phase margin at ff_hot, which has 0.9 degrees to spare, and a faster output stage would take more than the 0.6 mW left under the power row. The comparator's own delay could be cut only in a redrawn slice.
+The present circuit is N. With a sigma near 0.7 LSB, the 8 LSB row needs about 5.7 LSB without mismatch at ss_hot, so it stays open with these attempts. What remains is mostly the ramp buffer, whose output follows the tree about 3 ns behind at ss_hot. Its crossover is set by the phase margin at ff_hot, which has 0.8 degrees to spare (60.83 degrees in the CI run of commit c983ba9), and moving its output pole up needs output-stage current. Doubling the 780 uA would take about 2.6 mW at 3.3 V, against the 0.7 mW left under the power row (4.32 mW at tt); this was estimated, not simulated. The comparator's own delay could be cut only in a redrawn slice.
 
 **The earlier sizes missed the decision error on the extracted slice.** They gave 8.68 LSB at ss_hot over 16 samples and 6.70 LSB without mismatch, against 4.95 LSB on their schematic, because out1 and out2 carried the drawn wiring above. The tail current went from 45 to 60 uA, the mirror from 3u to 2u, the second stage from 10 to 15 uA, and xmn5 was trimmed again to 1.1u. The row was then met at every corner on the earlier testbench's stand-in bus, 7.995 LSB at ss_hot.
 
