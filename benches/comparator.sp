@@ -133,7 +133,7 @@ let error_level31 = 0
 * a trip. The levels are those where each Gray bit of the tap code changes (0 from the parking
 * level, and 31). The pixel's gate for a given VIN comes from a line through two operating
 * points near the threshold, because the follower bends over the range. The first level takes
-* eight runs on an error bracket of -8 to 24 LSB, and every later level six runs on 8 LSB about
+* eight runs on an error bracket of -8 to 24 LSB, and every later level five runs on 4 LSB about
 * the level before, both 0.125 LSB. A narrow bracket that misses the trip is searched again wide.
 foreach level_under_test 0 1 2 8 15 16 28 31
   let coarse_level = $level_under_test
@@ -160,9 +160,9 @@ foreach level_under_test 0 1 2 8 15 16 28 31
     let error_low = -8
     let runs = 8
     if narrow gt 0
-      let error_high = previous_error + 4
-      let error_low = previous_error - 4
-      let runs = 6
+      let error_high = previous_error + 2
+      let error_low = previous_error - 2
+      let runs = 5
     end
     let lower = gate_low + (threshold - error_high*lsb - vin_low)/slope
     let upper = gate_low + (threshold - error_low*lsb - vin_low)/slope
@@ -173,7 +173,7 @@ foreach level_under_test 0 1 2 8 15 16 28 31
     while iteration < runs
       let gate = (lower + upper)/2
       alter vpixel dc = gate
-      tran 0.1n $&tsync 0 1n
+      tran 0.1n $&tsync 0 2n
       let tx = tsample
       let count = length(time) - mean(time ge tx)*length(time)
       let k = floor(count + 0.5)
@@ -198,7 +198,7 @@ foreach level_under_test 0 1 2 8 15 16 28 31
     * a search that never or always tripped did not bracket the threshold
     if trips eq 0 | trips eq runs
       if narrow gt 0
-        echo level $level_under_test: the trip lies outside 4 LSB of the level before, searched again
+        echo level $level_under_test: the trip lies outside 2 LSB of the level before, searched again
         let narrow = 0
         let searching = 1
       else

@@ -133,4 +133,4 @@ The error lies in the ramp generator's reference, not in the slice. The halved s
 
 ## Testbench
 
-The comparator testbench is a command bench (benches/comparator.py) that runs three decks at each corner and sample. The model's levels deck gives the generator's DC bus levels and VREF, and each level's threshold is VREF + VAZ − bus at those levels, so the string's and buffers' offsets drop out. The generator deck (benches/comparator_bus.sp) runs the ramp generator on transistors through a coarse ramp, with the tap bits of the sequencer after their routed delay, 5 Ω references, IBIAS, the array's 5 pF between bus and VREF, and one column on its level shifters as load. It writes the bus and VREF, and the slice deck (benches/comparator.sp) replays them through 5 Ω into the slice with an XSPICE file source. The slice deck bisects VIN at coarse levels 0, 1, 2, 8, 15, 16, 28 and 31, where each Gray bit of the tap code changes, and a trip is CMP below VDDL/2 at the SYNC edge of that level. Level 0 takes eight runs on a bracket of −8 to 24 LSB, every later level six runs on 8 LSB about the level before, both to 0.125 LSB, and a narrow bracket that misses the trip is searched again wide. The deck prints each level and the worst by magnitude as decision_error_lsb. A sample takes about 3.5 minutes of CPU at ss_hot: 8 s of DC levels, 90 s of generator and 110 s of bisection.
+The comparator testbench is a command bench (benches/comparator.py) that runs three decks at each corner and sample. The model's levels deck gives the generator's DC bus levels and VREF, and each level's threshold is VREF + VAZ − bus at those levels, so the string's and buffers' offsets drop out. The generator deck (benches/comparator_bus.sp) runs the ramp generator on transistors through a coarse ramp, with the tap bits of the sequencer after their routed delay, 5 Ω references, IBIAS, the array's 5 pF between bus and VREF, and one column on its level shifters as load. It writes the bus and VREF, and the slice deck (benches/comparator.sp) replays them through 5 Ω into the slice with an XSPICE file source. The slice deck bisects VIN at coarse levels 0, 1, 2, 8, 15, 16, 28 and 31, where each Gray bit of the tap code changes, and a trip is CMP below VDDL/2 at the SYNC edge of that level. Level 0 takes eight runs on a bracket of −8 to 24 LSB, every later level five runs on 4 LSB about the level before, both to 0.125 LSB, and a narrow bracket that misses the trip is searched again wide. The bisection's runs take a 2 ns maximum step, as the conversion testbench does; at ss_hot 1 ns and 2 ns gave the same trips at levels 1 and 28. The deck prints each level and the worst by magnitude as decision_error_lsb. A sample took about 3.5 minutes of CPU at ss_hot (8 s of DC levels, 90 s of generator and 110 s of bisection) with six runs on 8 LSB and a 1 ns step, the settings of the CI run of commit c983ba9. That run's spec check took 5067 s, of which the comparator bench's 64 samples held the cores for about 43 minutes, so the bisection was shortened after it.
