@@ -12,29 +12,27 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.characterise import CharacteriseError, compose_deck, need, parse_values, run_deck  # noqa: E402
+from model.characterise import (COARSE_STEP, CharacteriseError, bus_levels, compose_deck, need,  # noqa: E402
+                                parse_values, run_deck)
 
 # coarse levels where each Gray bit of the tap code changes, 0 from the parking level, and 31;
 # benches/comparator.sp bisects the same list
 LEVELS = (0, 1, 2, 8, 15, 16, 28, 31)
-AZ_LEVEL = 14
 
-LSB = 1.0 / 1024
-COARSE_STEP = 1.0 / 32
 RECORD_START = 0.0
 RECORD_END = 20e-9 + 56 * 20e-9
 
 
 def thresholds(values):
     """VREF + VAZ - bus of each level, all at the generator's DC levels."""
-    bus = dict(zip(range(32), need(values, [f"bus_{level}" for level in range(32)], "levels")))
-    (vref,) = need(values, ["vref_az"], "levels")
+    levels = bus_levels(values)
+    bus = levels["coarse_level_v"]
     for level in range(1, 32):
         step = bus[level - 1] - bus[level]
         if not 0.5 * COARSE_STEP < step < 1.5 * COARSE_STEP:
             raise CharacteriseError(f"deck levels: coarse level {level} lies {step * 1e3:.2f} mV below "
                                     f"level {level - 1}, not one coarse step")
-    return {level: vref + bus[AZ_LEVEL] - bus[level] for level in LEVELS}
+    return {level: levels["vref_v"] + levels["az_level_v"] - bus[level] for level in LEVELS}
 
 
 def check_record(path):

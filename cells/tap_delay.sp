@@ -16,7 +16,8 @@ xmp_qb q_b q vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * delay RC, 26 kohm into 20 fF of cmim and the driver gates on each side. Each ns of delay costs
 * the coarse decision about 2 LSB at ss_hot, so the RC is as short as keeps the select lines
-* behind FBSW's opening (0.07 ns at the slowest of the corners run, design note on the comparator).
+* behind FBSW's opening (0.07 ns at the slowest of the corners run, design note on the level
+* shifter and tap delay).
 xr_q q slow vss rppd w=0.5u l=12u b=3
 xr_qb q_b slow_b vss rppd w=0.5u l=12u b=3
 * The caps go to the output of the opposite driver instead of vss. Both outputs are

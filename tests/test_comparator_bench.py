@@ -6,7 +6,10 @@ from model.characterise import CharacteriseError
 
 
 def levels_log(vref=1.47, top=1.46875, step=1 / 32):
+    # every point of the levels deck: coarse 0 to 31, fine 0 to 63, parking
     values = {f"bus_{level}": top - level * step for level in range(32)}
+    values.update({f"bus_{32 + level}": 1.51 - level / 1024 for level in range(64)})
+    values["bus_96"] = 1.5
     values["vref_az"] = vref
     return values
 
