@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_RUN := build/signoff/adc.sim.conversion/spec/conversion/tt
 
-.PHONY: all conversion boundaries carries load-cut redundancy hold-resolution crossings model-records rtl string layout test tb check signoff
+.PHONY: all conversion boundaries carries load-cut redundancy hold-resolution crossings startup model-records rtl string layout test tb check signoff
 
 all: conversion
 
@@ -69,6 +69,13 @@ crossings: rtl string layout
 	signoff sim sweeps/crossings.toml ramp loop noise hold comparator sampler --corner $(CROSSINGS) \
 	    --samples 0 -j 4 --out build/sweeps/crossings; status=$$?; \
 	    cat build/sweeps/crossings/spec/table.md && exit $$status
+
+# VREF's settling on its offset loop after power-up, at the four sign-off corners (the datasheet's
+# start-up time; sweeps/startup.sp)
+startup: rtl string
+	signoff sim sweeps/startup.toml startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 \
+	    --out build/sweeps/startup; status=$$?; \
+	    cat build/sweeps/startup/spec/table.md && exit $$status
 
 # the model bench at every corner, then a ramp histogram of 64 hits a code and a sine of 16384
 # samples on each corner's parameters (design note on the model's records)

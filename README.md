@@ -102,7 +102,8 @@ the crossings beyond the four corners are in the design note on the crossings (r
 dummies). The conversion bench takes about 9 minutes of CPU at tt, against an aim of 5
 (`signoff sim` of that bench at tt, working tree on top of commit 0301c3d). Study runs outside
 CI are make targets with their notes: `make boundaries`, `make carries`, `make load-cut`,
-`make redundancy`, `make hold-resolution`, `make crossings` and `make model-records`.
+`make redundancy`, `make hold-resolution`, `make crossings`, `make model-records` and `make startup`
+(VREF after power-up, in the datasheet).
 
 The model (model/adc_model.sv) is one column and its share of the ramp generator, written as the
 design's equations and run by the product's sequencer; the model bench (model/bench.py) takes its
