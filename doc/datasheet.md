@@ -68,6 +68,12 @@ The sign-off corners are tt (3.3 V, 27 C, logic 1.2 V), ss_cold (3.0 V, −20 C,
 and capacitors at their worst case), ss_hot (3.0 V, 85 C, 1.08 V, worst case) and ff_hot (3.6 V,
 85 C, 1.32 V, best case).
 
+After power-up a conversion is valid only once VREF has settled on the VREF buffer's offset loop,
+which takes up to 230 us from the rise of the supplies (VREF within 0.5 LSB of its final value
+after 216, 207, 230 and 220 us at tt, ss_cold, ss_hot and ff_hot; schematic of the ramp generator
+with the tap code at its reset value, `make startup` on commit 22381c8), and VALID does not wait
+for it.
+
 ## Conversion timing
 
 Cycle n starts at rising edge n of the conversion. Switches that act at n.5 act on the falling edge.
