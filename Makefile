@@ -72,10 +72,10 @@ crossings: rtl string layout
 
 # VREF's settling on its offset loop after power-up, at the four sign-off corners (the datasheet's
 # start-up time; sweeps/startup.sp)
-startup: rtl string
+# (the bench has no limit rows, so its figures are the lines that signoff sim prints)
+startup: string
 	signoff sim sweeps/startup.toml startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 \
-	    --out build/sweeps/startup; status=$$?; \
-	    cat build/sweeps/startup/spec/table.md && exit $$status
+	    --out build/sweeps/startup
 
 # the model bench at every corner, then a ramp histogram of 64 hits a code and a sine of 16384
 # samples on each corner's parameters (design note on the model's records)
