@@ -54,3 +54,10 @@ loop, stayed 13 mV above it. A 1 Tohm leak on every node gives the operating poi
 (VREF 0.08 mV from its tap at t = 0), and the four corners then gave 14.5, 18.4, 21.7 and 18.8 ns
 of settling and 0.006, 0.001, 0 and 0.004 LSB of VREF recovery (`signoff sim signoff/adc.toml
 ramp --corner C`, the bench of commit f498c56; the same in the CI run of commit 9cfd909).
+
+## First step of the start-up run
+
+The start-up run (`make startup`, the datasheet's time from power-up) first took a 10 ns first
+step. At ss_cold it stopped 23 ns in, while the supplies rise, with the timestep too small at
+node vrt, and printed no figure. With a 1 ns first step it runs to its end at all four corners
+(`make startup` on commit 22381c8).
